@@ -1,0 +1,106 @@
+channel: two rows in their own slots on one column, 2 us of the TIA output
+.include spice/bias.spice
+.include spice/pixel.spice
+.include spice/wicapring.spice
+
+* slots 60 and 110 MHz at 25 fF; the electrodes sit at opposite ends of their ranges, which brings
+* the two tones closest (row 0 at 0 fF near 72 MHz, row 1 at 50 fF near 94 MHz)
+.param c0=0f c1=50f
+
+* supply and reference pins
+vsupply supply_s 0 pwl(0 0 0.2u {vdd})
+rsupply supply_s supply_l 1
+lsupply supply_l vdd 1n
+vref_s vref_s 0 0.2
+rvref vref_s vref 1k
+ibias_s 0 ibias 10u
+ribias ibias 0 10meg
+
+* static pins: en, sel low, MIX_NOM 10, ratio 33 and 61
+ren0 supply_s en0 1k
+rsel0 0 sel0 1k
+rmix0_0 0 mix0_0 1k
+rmix0_1 supply_s mix0_1 1k
+rmix0_2 0 mix0_2 1k
+rmix0_3 supply_s mix0_3 1k
+rmix0_4 0 mix0_4 1k
+rratio0_0 supply_s ratio0_0 1k
+rratio0_1 0 ratio0_1 1k
+rratio0_2 0 ratio0_2 1k
+rratio0_3 0 ratio0_3 1k
+rratio0_4 0 ratio0_4 1k
+rratio0_5 supply_s ratio0_5 1k
+rratio0_6 0 ratio0_6 1k
+ren1 supply_s en1 1k
+rsel1 0 sel1 1k
+rmix1_0 0 mix1_0 1k
+rmix1_1 supply_s mix1_1 1k
+rmix1_2 0 mix1_2 1k
+rmix1_3 supply_s mix1_3 1k
+rmix1_4 0 mix1_4 1k
+rratio1_0 supply_s ratio1_0 1k
+rratio1_1 0 ratio1_1 1k
+rratio1_2 supply_s ratio1_2 1k
+rratio1_3 supply_s ratio1_3 1k
+rratio1_4 supply_s ratio1_4 1k
+rratio1_5 supply_s ratio1_5 1k
+rratio1_6 0 ratio1_6 1k
+
+xchannel vref ibias out tap
++ en0 sel0 electrode0 mix0_0 mix0_1 mix0_2 mix0_3 mix0_4
++ ratio0_0 ratio0_1 ratio0_2 ratio0_3 ratio0_4 ratio0_5 ratio0_6
++ en1 sel1 electrode1 mix1_0 mix1_1 mix1_2 mix1_3 mix1_4
++ ratio1_0 ratio1_1 ratio1_2 ratio1_3 ratio1_4 ratio1_5 ratio1_6
++ vdd 0 wicapring
+
+* next stage
+cout out 0 250f
+
+* cell over the two plates, shared saline
+csen0 electrode0 surface0 {c0}
+cdl0 surface0 layer0 160p
+rspread0 layer0 solution 5.5k
+csen1 electrode1 surface1 {c1}
+cdl1 surface1 layer1 160p
+rspread1 layer1 solution 5.5k
+rsolution solution 0 2.2k
+* plate to plate, kit TopMetal2 sidewall figure at a 10 um gap
+cplate electrode0 electrode1 0.76f
+
+* Saturation fixture: a spare colsrc on its own ideal supply and column, sharing only the ibias
+* gate line. Its column ramps slowly over the record, so its current shows where the stack
+* leaves saturation at this corner.
+vfixture fixture_vdd 0 {vdd}
+vcolumn fixture_col 0 pwl(0 0 0.5u 0 2.5u 0.8)
+xfixture fixture_col fixture_vdd ibias fixture_vdd 0 colsrc
+
+.control
+save v(out) v(xchannel.col) v(xchannel.xpixel0.ring_out) v(xchannel.xpixel1.ring_out) v(vdd) i(vcolumn)
+tran 100p 2.5u 0.5u 100p
+
+* each ring's own frequency
+meas tran supply_mean avg v(vdd) from=0.5u to=2.5u
+let half = supply_mean/2
+meas tran ring0_period trig v(xchannel.xpixel0.ring_out) val=$&half rise=1 targ v(xchannel.xpixel0.ring_out) val=$&half rise=101
+meas tran ring1_period trig v(xchannel.xpixel1.ring_out) val=$&half rise=1 targ v(xchannel.xpixel1.ring_out) val=$&half rise=101
+let ring0_value = 100/ring0_period/1e6
+let ring1_value = 100/ring1_period/1e6
+echo "f_ring0_mhz = $&ring0_value"
+echo "f_ring1_mhz = $&ring1_value"
+
+* column margin over the fixture's saturation voltage
+meas tran column_low min v(xchannel.col)
+meas tran column_mean avg v(xchannel.col)
+let fixture_current = -i(vcolumn)
+meas tran current_high find fixture_current at=2.5u
+let current_edge = 0.99*current_high
+meas tran saturation_time when fixture_current=$&current_edge cross=1
+let saturation_v = 0.8*(saturation_time - 0.5u)/2u
+let margin_value = (column_low - saturation_v)*1e3
+echo "col_margin_mv = $&margin_value"
+
+* record for the FFT
+linearize v(out)
+wrdata channel_out.txt v(out)
+.endc
+.end

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Shift of a 90 MHz pixel when the 110 MHz pixel on its column steps by 25 fF, with the floor and a near case."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from wicapring.bench import (Environment, SimulationError, column, electrodes, frequency_measure,  # noqa: E402
+                             ratio_for, row, supply)
+
+VICTIM_MHZ = 90.0
+NEIGHBOUR_MHZ = 110.0
+FIRST_CODES = (52, 63)
+TRIMS = 3
+RAMP = 0.1e-6
+SETTLE = 0.5e-6
+TRIM_PERIODS = 20
+SKIP = 100e-9
+CYCLES = 100
+WINDOW = SKIP + 1.08 * CYCLES / (VICTIM_MHZ * 1e6)
+
+
+def deck(codes, neighbour_ff, periods, window, coarse=False):
+    """Both rows on one column; the neighbour's capacitance steps at each window's start."""
+    expression = f"{neighbour_ff[0] * 1e-15:.6g}"
+    for index in range(1, len(neighbour_ff)):
+        change = (neighbour_ff[index] - neighbour_ff[index - 1]) * 1e-15
+        if change:
+            expression += f" + {change:.6g}*(time > {SETTLE + index * window:.6g} ? 1 : 0)"
+    stop = SETTLE + len(neighbour_ff) * window
+    lines = supply(RAMP) + row(0, codes[0]) + row(1, codes[1], select=1) + column()
+    lines += electrodes(["electrode0", "electrode1"], [25e-15, f"'{expression}'"])
+    lines += [".control", "save v(xpixel0.ring_out) v(xpixel1.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
+    lines += [f"tran 100p {stop:.6g} 0 100p",
+              f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]
+    names = []
+    for index in range(len(neighbour_ff)):
+        start = SETTLE + index * window + SKIP
+        for pixel, role in ((0, "victim"), (1, "neighbour")):
+            names.append(f"{role}{index}")
+            lines += frequency_measure(names[-1], f"xpixel{pixel}.ring_out", start, periods)
+    return "\n".join(lines + [".endc"]), [f"{name}_mhz" for name in names]
+
+
+def main():
+    env = Environment()
+
+    # trim both rows at once, by proportion
+    codes = list(FIRST_CODES)
+    for attempt in range(TRIMS):
+        window = SKIP + 1.3 * TRIM_PERIODS / (VICTIM_MHZ * 1e6)
+        body, names = deck(codes, [25], TRIM_PERIODS, window, coarse=True)
+        found = env.simulate(f"trim{attempt}", body, names)
+        better = [ratio_for(VICTIM_MHZ, found["victim0_mhz"], codes[0]),
+                  ratio_for(NEIGHBOUR_MHZ, found["neighbour0_mhz"], codes[1])]
+        if better == codes or attempt == TRIMS - 1:
+            break
+        codes = better
+    print(f"victim_code = {codes[0]}")
+    print(f"neighbour_code = {codes[1]}")
+
+    # neighbour 25 fF twice (the floor), then 50 fF, then 0 fF
+    body, names = deck(codes, [25, 25, 50, 0], CYCLES, WINDOW)
+    found = env.simulate("step", body, names)
+    victim = [found[f"victim{index}_mhz"] for index in range(4)]
+    for index, label in enumerate(("25ff", "25ff_again", "50ff", "0ff")):
+        print(f"victim_mhz_{label} = {victim[index]:.4f}")
+        print(f"neighbour_mhz_{label} = {found[f'neighbour{index}_mhz']:.4f}")
+    floor = abs(victim[1] - victim[0]) * 1e3
+    shift = max(abs(victim[2] - victim[0]), abs(victim[3] - victim[0])) * 1e3
+
+    # near case: the neighbour lands within about 1 MHz of the victim after its step
+    near_code = ratio_for(victim[0], found["neighbour2_mhz"], codes[1])
+    body, names = deck([codes[0], near_code], [25, 50], CYCLES, WINDOW)
+    near = env.simulate("near", body, names)
+    print(f"near_code = {near_code}")
+    print(f"near_gap_mhz = {abs(near['neighbour1_mhz'] - near['victim1_mhz']):.4f}")
+    print(f"near_shift_khz = {abs(near['victim1_mhz'] - near['victim0_mhz']) * 1e3:.2f}")
+
+    print(f"transients = {env.runs}")
+    print(f"floor_khz = {floor:.2f}")
+    print(f"shift_khz = {shift:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit(f"crosstalk: {error}")

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Drift of a pixel trimmed to 80 MHz at 27 C and 1.20 V, from -20 to 85 C at the run's supply."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from wicapring.bench import (Environment, SimulationError, column, electrodes, frequency_measure,  # noqa: E402
+                             ratio_for, row, supply)
+
+TARGET_MHZ = 80.0
+TRIM_SUPPLY = 1.20
+TRIM_TEMP = 27
+TEMPS = (-20, 0, 27, 45, 65, 85)
+FIRST_CODE = 46
+TRIMS = 3
+RAMP = 0.1e-6
+SETTLE = 0.5e-6
+PERIODS = 20
+
+
+def deck(code, level, temps, coarse=False):
+    """One transient a temperature, each from the supply ramp; a coarse one is only a trim step."""
+    stop = SETTLE + 1.3 * PERIODS / (TARGET_MHZ * 1e6)
+    lines = supply(RAMP, level=level) + row(0, code) + column() + electrodes(["electrode0"], [25e-15])
+    lines += [".control", "save v(xpixel0.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
+    for temp in temps:
+        label = f"t{temp}".replace("-", "m")
+        lines += [f"option temp={temp}", f"tran 100p {stop:.6g} 0 100p",
+                  f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]
+        lines += frequency_measure(label, "xpixel0.ring_out", SETTLE, PERIODS)
+        lines += ["destroy all"]
+    return lines + [".endc"]
+
+
+def labels(temps):
+    return [f"t{temp}_mhz".replace("-", "m") for temp in temps]
+
+
+def main():
+    env = Environment()
+
+    # trim by proportion at 27 C, 1.20 V
+    code = FIRST_CODE
+    for attempt in range(TRIMS):
+        body = "\n".join(deck(code, TRIM_SUPPLY, [TRIM_TEMP], coarse=True))
+        found = env.simulate(f"trim{attempt}", body, labels([TRIM_TEMP]))
+        trimmed = found[labels([TRIM_TEMP])[0]]
+        better = ratio_for(TARGET_MHZ, trimmed, code)
+        if better == code or attempt == TRIMS - 1:
+            break
+        code = better
+    print(f"trim_code = {code}")
+    print(f"trim_mhz = {trimmed:.4f}")
+
+    # temperatures at the run's supply
+    found = env.simulate("temperatures", "\n".join(deck(code, f"{env.vdd:.6g}", TEMPS)), labels(TEMPS))
+    reference = found[labels([TRIM_TEMP])[0]]
+    worst = 0.0
+    for temp, label in zip(TEMPS, labels(TEMPS)):
+        print(f"f_mhz_{label[:-4]} = {found[label]:.4f}")
+        worst = max(worst, abs(found[label] / reference - 1) * 100)
+    print(f"transients = {env.runs - 1 + len(TEMPS)}")
+    print(f"drift_pct = {worst:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit(f"drift: {error}")

@@ -1,0 +1,96 @@
+* mismatch: two pixels on one row bias, no sensed capacitance
+
+.include spice/bias.spice
+.include spice/pixel.spice
+.include spice/tia.spice
+
+.param bit0=1 bit1=0 bit2=1 bit3=1 bit4=0 bit5=1 bit6=0
+.param mix0=0 mix1=1 mix2=0 mix3=1 mix4=0
+
+* supply ramp
+Vsup vsup 0 pwl(0 0 0.2u {vdd})
+Rsup vsup vsupl 1
+Lsup vsupl vdd 1n
+Vgnd vss 0 0
+
+* reference and bias current
+Vref vrefs 0 0.2
+Rref vrefs vref 1k
+Ibias 0 ibias 10u
+Rbias ibias 0 10meg
+
+* ratio code 45, about 100 MHz at tt without sensed capacitance
+Vr0 r0s 0 {vdd*bit0}
+Rr0 r0s ratio0 1k
+Vr1 r1s 0 {vdd*bit1}
+Rr1 r1s ratio1 1k
+Vr2 r2s 0 {vdd*bit2}
+Rr2 r2s ratio2 1k
+Vr3 r3s 0 {vdd*bit3}
+Rr3 r3s ratio3 1k
+Vr4 r4s 0 {vdd*bit4}
+Rr4 r4s ratio4 1k
+Vr5 r5s 0 {vdd*bit5}
+Rr5 r5s ratio5 1k
+Vr6 r6s 0 {vdd*bit6}
+Rr6 r6s ratio6 1k
+
+* resistor mix, MIX_NOM 10
+Vm0 m0s 0 {vdd*mix0}
+Rm0 m0s mix0 1k
+Vm1 m1s 0 {vdd*mix1}
+Rm1 m1s mix1 1k
+Vm2 m2s 0 {vdd*mix2}
+Rm2 m2s mix2 1k
+Vm3 m3s 0 {vdd*mix3}
+Rm3 m3s mix3 1k
+Vm4 m4s 0 {vdd*mix4}
+Rm4 m4s mix4 1k
+
+* enable on, tap deselected
+Ven ens 0 {vdd}
+Ren ens en 1k
+Vsel sels 0 0
+Rsel sels sel 1k
+
+* row with two pixels
+Xbias vref ibias mix0 mix1 mix2 mix3 mix4 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 vp vn vdd vss bias
+XpixelA en sel vp vn plate_a col tap ibias vdd vss pixel
+XpixelB en sel vp vn plate_b col tap ibias vdd vss pixel
+Xtia col out ibias vdd vss tia
+cw_col col vss 1p
+cw_tap tap vss 40f
+Cout out vss 250f
+
+* electrodes in a shared solution
+Csen_a plate_a s_a 0
+Cdl_a s_a d_a 160p
+Rsol_a d_a bath 5.5k
+Csen_b plate_b s_b 0
+Cdl_b s_b d_b 160p
+Rsol_b d_b bath 5.5k
+Rbath bath 0 2.2k
+* plate to plate, kit TopMetal2 sidewall figure at a 10 um gap
+Cplates plate_a plate_b 0.76f
+
+.control
+set num_threads=1
+save xpixela.ring_out xpixelb.ring_out vdd
+tran 200p 0.75u uic
+
+* twenty periods of each pixel in the same window
+let rel_a = v(xpixela.ring_out) - 0.5*v(vdd)
+let rel_b = v(xpixelb.ring_out) - 0.5*v(vdd)
+meas tran ta1 when rel_a=0 rise=1 td=0.5u > /dev/null
+meas tran ta2 when rel_a=0 rise=21 td=0.5u > /dev/null
+meas tran tb1 when rel_b=0 rise=1 td=0.5u > /dev/null
+meas tran tb2 when rel_b=0 rise=21 td=0.5u > /dev/null
+let fa_mhz = 20/(ta2-ta1)/1e6
+let fb_mhz = 20/(tb2-tb1)/1e6
+let f0_dev_pct = 100*(fa_mhz-fb_mhz)/(0.5*(fa_mhz+fb_mhz))/sqrt(2)
+echo "fa_mhz = $&fa_mhz"
+echo "fb_mhz = $&fb_mhz"
+echo "f0_dev_pct = $&f0_dev_pct"
+.endc
+
+.end

@@ -1,0 +1,57 @@
+power: one row with its pixel near 100 MHz, the TIA, and the self-test tap selected
+.include spice/bias.spice
+.include spice/pixel.spice
+
+* supply and reference pins
+vsupply supply_s 0 pwl(0 0 0.2u {vdd})
+rsupply supply_s supply_l 1
+lsupply supply_l vdd 1n
+vref_s vref_s 0 0.2
+rvref vref_s vref 1k
+ibias_s 0 ibias 10u
+ribias ibias 0 10meg
+
+* static pins: en and sel high, MIX_NOM 10, ratio 56
+ren supply_s en 1k
+rsel supply_s sel 1k
+rmix0 0 mix0 1k
+rmix1 supply_s mix1 1k
+rmix2 0 mix2 1k
+rmix3 supply_s mix3 1k
+rmix4 0 mix4 1k
+rratio0 0 ratio0 1k
+rratio1 0 ratio1 1k
+rratio2 0 ratio2 1k
+rratio3 supply_s ratio3 1k
+rratio4 supply_s ratio4 1k
+rratio5 supply_s ratio5 1k
+rratio6 0 ratio6 1k
+
+xbias vref ibias mix0 mix1 mix2 mix3 mix4 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 vp vn vdd 0 bias
+xpixel en sel vp vn electrode col tap ibias vdd 0 pixel
+xtia col out ibias vdd 0 tia
+cw_col col 0 1p
+cw_tap tap 0 40f
+cout out 0 250f
+
+* cell over the plate
+csen electrode surface 25f
+cdl surface layer 160p
+rspread layer 0 7.75k
+
+.control
+save v(xpixel.ring_out) v(vdd) v(supply_s) i(vsupply)
+tran 100p 1.3u 0 100p
+meas tran supply_mean avg v(vdd) from=1u to=1.3u
+let half = supply_mean/2
+meas tran ring_period trig v(xpixel.ring_out) val=$&half rise=1 td=1u targ v(xpixel.ring_out) val=$&half rise=21 td=1u
+let ring_value = 20/ring_period/1e6
+echo "f_ring_mhz = $&ring_value"
+let window_end = 1u + ring_period
+meas tran supply_current avg i(vsupply) from=1u to=$&window_end
+meas tran source_mean avg v(supply_s) from=1u to=$&window_end
+* the ibias pin's 10 uA is counted as drawn from the same supply
+let power_value = (-supply_current + 10u)*source_mean*1e3
+echo "power_mw = $&power_value"
+.endc
+.end

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any design work by reviewers who had no part in it,
+working concrete cases through it. A second review of the plan added four cases (S1 to S4). This
+table keeps each failing case, its severity, what was changed, and the bench or run that covers it
+now. "Not built yet" names the part that will cover it, and that part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With a small load on the other four ring nodes, the sensed node holds more charge than they
+       do once C_sen passes about 25 fF, never reaches the rails within half a period, and the slope
+       at 50 fF collapses (worst at ss_cold).
+     - serious
+     - The other four nodes carry kit MIM loads that hold at least 1.5 times the sensed node's
+       largest capacitance, so C0 is about 125 fF.
+     - ``slope`` at every corner; ``make ring-sweep`` (f against C_sen, 0 to 60 fF at ss_cold),
+       recorded in ``runs/ring_sweep.txt``
+   * - R2
+     - An OTA whose tail came only from its own row current had an all-off state, so a row could stay
+       dead after a 1 us ramp at ss_cold while operating-point benches passed.
+     - serious
+     - The OTA tail is mirrored from ``ibias``, and every oscillator and loop bench starts from a
+       supply ramp.
+     - ``startup`` at every corner; ``make startup-slow`` (20 us ramp), recorded in
+       ``runs/startup_slow.txt``
+   * - R3
+     - The edge counter had no reset, hung on a stopped ring, and had to count a ring near 300 MHz.
+     - serious
+     - Asynchronous reset with synchronised release in both domains, a ``clk``-domain timeout that
+       raises ``done`` with ``stopped``, a divide-by-4 prescaler, bench cases en = 0, ratio 1 and
+       ratio 127.
+     - Not built yet: the edge counter's self-checking bench, its reset test and its flow
+   * - R4
+     - 40 um plates at a 40 um pitch touch, and at a 2 um gap they couple by about 2.3 fF, which no
+       bench modelled.
+     - serious
+     - 50 um pitch, 0.5 fF budget, and a plate-to-plate capacitor in every two-pixel bench.
+     - ``crosstalk``, ``mismatch`` and ``channel`` carry ``cplate``; the extraction of two abutted
+       pixels is not built yet (pixel layout)
+   * - R5
+     - A solid 40 um TopMetal2 plate breaks the kit's slit rule for metal wider than 30 um.
+     - serious
+     - The plate gets a slit, and C0 is extracted again.
+     - Not built yet: DRC of the drawn pixel
+   * - R6
+     - A ratio LSB of I_ref/16 gave 6 to 12% steps, so a trimmed victim and a stepped neighbour could
+       sit 1.4 MHz apart at ff_hot.
+     - serious
+     - A 7-bit ratio with an LSB of I_ref/32, per-row MIM decoupling on ``vp`` and ``vn``, and a
+       crosstalk bench that prints the neighbour's frequencies, a no-step floor and a near case.
+     - ``crosstalk`` (``neighbour_mhz_*``, ``floor_khz``, ``near_gap_mhz``, ``near_shift_khz``)
+   * - R7
+     - rsil and rhigh spread differently, so the bank's TC moves between resistor corners, and with
+       300 ppm/K mix steps the resistors alone took most of the drift budget.
+     - moderate
+     - A 5-bit mix with steps of at most 150 ppm/K, and ``MIX_NOM`` chosen once as the minimax over
+       the drift runs.
+     - ``drift`` at three supplies at every corner; ``make rbank-tc``, recorded in
+       ``runs/rbank_tc.txt``; the crossings are not run yet
+   * - R8
+     - The column DC set by the TIA input falls at ff_hot, where the cascode of the column source
+       drops out and the tone shrinks.
+     - moderate
+     - The column DC must stay at least 50 mV above the column source's saturation voltage at every
+       corner and crossing.
+     - ``channel`` prints ``col_margin_mv`` from a saturation fixture in the same run
+   * - R9
+     - Trim searches and faults at every corner pushed CI past 30 minutes.
+     - moderate
+     - Proportional trim in at most three transients, several windows a transient, and faults aimed
+       at short benches.
+     - CI wall time, recorded in the README
+   * - R10
+     - At vref = 0.30 V and ss_cold the OTA output must reach about 0.95 V, and the pass device is
+       left with 10 mV.
+     - moderate
+     - vref is 0.20 V (0.18 to 0.22 V) and R0 is 20 kOhm.
+     - ``bias_loop`` and ``startup`` at ss_cold; the crossing ss with res bcs at -20 C is not run yet
+   * - R11
+     - The electrode's series resistance makes the sensed node cross early, so a straight
+       C0 + k C fit leaves most of the model's 2%.
+     - minor
+     - The model's C_eff carries the series-resistance term.
+     - Not built yet: the Verilog-A model and its ``model`` bench
+   * - S1
+     - Rows at 90 and 110 MHz overlap over 0 to 50 fF (77 to 108 MHz against 94 to 132 MHz), so two
+       capacitance states give the same pair of tones and tones can't be assigned by order.
+     - serious
+     - Operating rows get slots whose 0 to 50 fF ranges, with drift, do not overlap (60 and 110 MHz
+       at 25 fF). The analysis assigns tones by slot, never by order. The 90 and 110 MHz pair stays
+       for the crosstalk row.
+     - ``channel`` runs the two slots with the electrodes at opposite ends (0 and 50 fF);
+       ``tests/test_analysis.py`` assigns tones in both orders; the inversion to C_sen is not built
+       yet
+   * - S2
+     - The neighbouring electrodes share the saline, whose mutual resistance (about 2.2 kOhm) couples
+       more charge into the victim than the plate capacitance does, and no bench had it.
+     - serious
+     - Two-pixel benches split each electrode's 7.75 kOhm into 5.5 kOhm to a common solution node
+       and 2.2 kOhm from it to the bulk.
+     - ``crosstalk``, ``mismatch`` and ``channel``
+   * - S3
+     - No signal took a pixel's ring to the self-test counter, and the drawn pixel would have had to
+       change for it.
+     - serious
+     - The ring drives a tri-state tap onto the column's self-test line while ``sel`` is high. Its
+       load is in every pixel bench, and the power and crosstalk benches run with it selected.
+     - ``power`` and ``crosstalk`` (tap selected); the counter's use of the line is not built yet
+   * - S4
+     - After a good measurement, a dead pixel could return the previous count as a valid result,
+       and a timeout of three ring periods misses the synchronisers at the prescaled rate.
+     - serious
+     - The counter must clear its ring-domain state asynchronously at every start and size its
+       timeout for both synchronisers at the prescaled rate. Its bench must measure a dead row
+       straight after a good one.
+     - Not built yet: the edge counter and its bench

@@ -1,0 +1,85 @@
+* mirror_bank: pass device, PMOS master, binary ratio outputs and row diodes
+.subckt mirror_bank gate src ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 vp vn vdd vss
+
+* pass device
+* source follower in the OTA loop, gm/ID 13 at L 1u, gate 0.62 V at ss_cold
+XPASS master gate src vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* master, 32 units
+* unit w 1u l 2u carries I_ref/32, gm/ID 14, V_SG 0.50 V at ss_cold
+XPM master master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=32 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* ratio outputs
+* Each output is a whole number of master units with a drain switch of the same
+* multiplicity, so every branch runs at the same current density and switch drop.
+* The switches are 0.5u long because at 0.13u their off leakage at ff_hot was
+* 0.6 LSB at code 1.
+XPO0 out0 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XPS0 vn ration0 out0 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPO1 out1 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XPS1 vn ration1 out1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=2 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPO2 out2 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XPS2 vn ration2 out2 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=4 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPO3 out3 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=8 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XPS3 vn ration3 out3 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=8 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPO4 out4 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XPS4 vn ration4 out4 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=16 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPO5 out5 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=32 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XPS5 vn ration5 out5 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=32 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPO6 out6 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=64 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XPS6 vn ration6 out6 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=64 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* bit inverters, minimum size, static
+XIN0 ration0 ratio0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XIP0 ration0 ratio0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XIN1 ration1 ratio1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XIP1 ration1 ratio1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XIN2 ration2 ratio2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XIP2 ration2 ratio2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XIN3 ration3 ratio3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XIP3 ration3 ratio3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XIN4 ration4 ratio4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XIP4 ration4 ratio4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XIN5 ration5 ratio5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XIP5 ration5 ratio5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XIN6 ration6 ratio6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XIP6 ration6 ratio6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* row diodes
+* vn diode, same size as the ring's starving NMOS
+XDN vn vn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* copy of the vn diode into the vp diode, 7% narrow because it runs at V_DS = vp
+* (about 0.3 V above vn at tt) and the lv NMOS has an Early voltage near 3 V
+XCN vp vn vss vss sg13_lv_nmos w=3.7u l=1u ng=1 as=1.073p ad=1.073p ps=7.98u pd=7.98u
+* vp diode, same size as the ring's starving PMOS
+XDP vp vp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+
+* code 0 clamp
+* At code 0 the diodes carry no current and their nodes would float, so a
+* seven-input NOR pulls vn to vss and vp to vdd. The clamps are 0.5u long to
+* keep their leakage off the row lines at low codes.
+XZP0 nor0 ratio0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XZP1 nor1 ratio1 nor0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XZP2 nor2 ratio2 nor1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XZP3 nor3 ratio3 nor2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XZP4 nor4 ratio4 nor3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XZP5 nor5 ratio5 nor4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XZP6 zero ratio6 nor5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XZN0 zero ratio0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZN1 zero ratio1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZN2 zero ratio2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZN3 zero ratio3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZN4 zero ratio4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZN5 zero ratio5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZN6 zero ratio6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZIN zeron zero vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XZIP zeron zero vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XCLN vn zero vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XCLP vp zeron vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* row decoupling
+* 0.94 pF each, so a 1 fF kick from a ring stage moves the line by about 1 mV
+XCVN vn vss cap_cmim w=25u l=25u
+XCVP vp vdd cap_cmim w=25u l=25u
+
+.ends mirror_bank

@@ -1,0 +1,1 @@
+"""wicapring: benches and measurements for the capacitance-to-frequency channel."""

@@ -1,0 +1,166 @@
+"""Decks for the trim benches, built on signoff's header and netlist and run one ngspice at a time."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ("spice/bias.spice", "spice/pixel.spice", "spice/wicapring.spice")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+
+# Resistor mix for every die, chosen from the drift runs at tt (README, resistor mix)
+MIX_NOM = 10
+RATIO_MAX = 127
+RATIO_BITS = 7
+MIX_BITS = 5
+VREF_NOMINAL = 0.20
+VREF_RANGE = (0.18, 0.22)
+
+# Plate to plate at a 10 um gap, from the kit's TopMetal2 sidewall figure (227.3/(s + 1.893) aF/um
+# over 40 um), until two abutted pixels are extracted
+PLATE_COUPLING = "0.76f"
+
+
+class SimulationError(RuntimeError):
+    """A run that did not give every figure that it was asked for."""
+
+
+class Environment:
+    """The corner and sample that signoff hands to a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        try:
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+        self.corner = environ.get("SIGNOFF_CORNER", "")
+        self.pdk = Path(environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+        self.runs = 0
+
+    def start(self):
+        """ngspice's start-up file for this folder: one thread, the kit's compiled models."""
+        osdi = sorted((self.pdk / "libs.tech/ngspice/osdi").glob("*.osdi"))
+        if not osdi:
+            raise SimulationError(f"no compiled device models under {self.pdk}")
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+        lines += [f"osdi {path}" for path in osdi]
+        lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def simulate(self, name, body, figures):
+        """Run one deck and return the figures it printed; every name in figures must be there."""
+        if self.runs == 0:
+            self.start()
+        self.runs += 1
+        deck = self.folder / f"{name}.sp"
+        includes = [f".include {self.header}", f".include {self.netlist}"]
+        includes += [f".include {ROOT / level}" for level in LEVELS]
+        deck.write_text(f"* {name}\n" + "\n".join(includes) + "\n" + body.strip() + "\n.end\n")
+        log = self.folder / f"{name}.log"
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
+                                    text=True, timeout=1800)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice ran past 30 minutes") from None
+        log.write_text(result.stdout + result.stderr)
+        errors = [line for line in (result.stdout + result.stderr).split("\n")
+                  if re.search(r"(?i)\berror\b|timestep too small|singular matrix", line)]
+        if result.returncode != 0 or errors:
+            raise SimulationError(f"{name}: ngspice failed (see {log}): " + "; ".join(errors[:3]))
+        found = {}
+        for line in result.stdout.split("\n"):
+            match = FIGURE.match(line)
+            if match:
+                found[match[1].lower()] = float(match[2])
+        missing = [figure for figure in figures if figure.lower() not in found]
+        if missing:
+            raise SimulationError(f"{name}: no {', '.join(missing)} in {log}")
+        return {figure: found[figure.lower()] for figure in figures}
+
+
+def bits(code, width):
+    """The binary digits of a code, least significant first."""
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} does not fit in {width} bits")
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def pins(prefix, code, width):
+    """Static pins through 1 kOhm from 0 or the ramped supply, so no pin leads the supply up."""
+    return [f"r{prefix}_{index} {'supply_s' if value else '0'} {prefix}_{index} 1k"
+            for index, value in enumerate(bits(code, width))]
+
+
+def ratio_for(frequency, measured, code):
+    """Scale a ratio code by a frequency ratio; f is close to proportional to the code."""
+    if measured <= 0 or not math.isfinite(measured):
+        raise SimulationError(f"no oscillation at ratio code {code}")
+    return max(1, min(RATIO_MAX, round(code * frequency / measured)))
+
+
+def frequency_measure(name, node, start, periods):
+    """Control lines that measure a ring's mean frequency over a number of periods from a start time.
+
+    The deck must first set the vector half to mid-supply."""
+    return [f"meas tran {name}_period trig v({node}) val=$&half rise=1 td={start} "
+            f"targ v({node}) val=$&half rise={periods + 1} td={start}",
+            f"let {name}_value = {periods}/{name}_period/1e6",
+            f'echo "{name}_mhz = $&{name}_value"']
+
+
+def supply(ramp, level="{vdd}", vref=VREF_NOMINAL):
+    """The supply through 1 Ohm and 1 nH, ramped from zero, and the ibias and vref pins."""
+    return [f".param vsupply={level} vref={vref:.6g}",
+            "vsupply supply_s 0 pwl(0 0 {ramp} {vsupply})".replace("{ramp}", f"{ramp:.6g}"),
+            "rsupply supply_s supply_l 1",
+            "lsupply supply_l vdd 1n",
+            "vref_s vref_src 0 {vref}",
+            "rvref vref_src vref 1k",
+            "ibias_s 0 ibias 10u",
+            "ribias ibias 0 10meg"]
+
+
+def electrodes(plates, capacitances, shared=True):
+    """The bench's model of the cell above each plate: passivation, double layer and saline.
+
+    The double layer's charge-transfer resistance (1 GOhm) is there to give its node a DC path.
+
+    A capacitance may be a number (farads) or a quoted expression in time. With shared saline, the
+    plates' spreading resistances meet in the solution that lies over both of them."""
+    lines = []
+    for index, (plate, capacitance) in enumerate(zip(plates, capacitances)):
+        value = capacitance if isinstance(capacitance, str) else f"{capacitance:.6g}"
+        lines.append(f"csen{index} {plate} surface{index} c={value}")
+        lines.append(f"cdl{index} surface{index} layer{index} 160p")
+        lines.append(f"rct{index} surface{index} layer{index} 1g")
+        if shared and len(plates) > 1:
+            lines.append(f"rspread{index} layer{index} solution 5.5k")
+        else:
+            lines.append(f"rspread{index} layer{index} 0 7.75k")
+    if shared and len(plates) > 1:
+        lines.append("rsolution solution 0 2.2k")
+        lines.append(f"cplate {plates[0]} {plates[1]} {PLATE_COUPLING}")
+    return lines
+
+
+def row(index, ratio, mix=MIX_NOM, enable=1, select=0):
+    """One row: its bias network and its pixel on the column, with static pins."""
+    lines = pins(f"mix{index}", mix, MIX_BITS) + pins(f"ratio{index}", ratio, RATIO_BITS)
+    lines += pins(f"en{index}", enable, 1) + pins(f"sel{index}", select, 1)
+    mix_pins = " ".join(f"mix{index}_{bit}" for bit in range(MIX_BITS))
+    ratio_pins = " ".join(f"ratio{index}_{bit}" for bit in range(RATIO_BITS))
+    lines.append(f"xbias{index} vref ibias {mix_pins} {ratio_pins} vp{index} vn{index} vdd 0 bias")
+    lines.append(f"xpixel{index} en{index}_0 sel{index}_0 vp{index} vn{index} electrode{index} col tap ibias vdd 0 pixel")
+    return lines
+
+
+def column():
+    """The column with its wire load and TIA, and the self-test line with its load."""
+    return ["xtia col out ibias vdd 0 tia", "cw_col col 0 1p", "cout out 0 250f", "cw_tap tap 0 40f"]

@@ -1,0 +1,100 @@
+# wicapring
+
+wicapring is a capacitance-to-frequency readout channel for a CMOS capacitive biosensor imager, in
+IHP SG13G2 at 1.2 V. Each pixel is a five-stage current-starved ring oscillator whose frequency
+falls as the capacitance on its passivated electrode rises. Each row has its own bias network, so
+the pixels of a column run in their own frequency slots. A gated cascode source in each pixel
+puts its ring's square wave on the shared column, and one resistive-feedback TIA turns the summed
+current into a voltage for an FFT.
+
+The starving current is set by forcing an external reference (vref, 0.20 V) across a resistor
+bank that mixes rsil (+3100 ppm/K) and rhigh (-2300 ppm/K). The mix code sets the bank's
+temperature coefficient so that the falling current cancels the ring's own drift at constant
+current. This is what sets the design apart from a single-resistor bias, which only corrects over
+a narrow range.
+
+```
+ vref --+   per row r (bias)                                     per pixel (row r, this column)
+        |  +---------+  gate  +---------------------------+ vp_r, vn_r +--------+ ring +--------+
+        +->| bias_ota|------->| mirror_bank               |----------->|  ring  |----->| colsrc |--+
+           |(Miller) |<--+    | pass NMOS, PMOS master,   |            | 5-stage|      | gated  |  |
+ ibias --->| tail    |   |    | binary outputs, vp/vn     | en_r ----->| starved|      | cascode|  |
+           +---------+   |    +---------------------------+ sel_r ---->|  tap --+--> tap (self-test line)
+                         |     src | ratio_r[6:0]                      +---+----+      +--------+  |
+                         |   +-----+------+                      electrode_r (TopMetal2 plate)    |
+                         +---| bias_rbank |<- mix_r[4:0]                                   col (1 pF)
+                             | rsil+rhigh |                                               +------+ |
+                             +------------+                ibias master, TIA bias ------> | tia  |<+
+                                                                                          |  Rf  |--> out
+                                                                                          +------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+Two commands on a fresh machine, from the project's root. The first runs the main job, the whole
+channel at the typical corner (two rows, the TIA, 2 us of the output and its FFT):
+
+    signoff sim signoff/wicapring.toml channel --corner tt
+
+The second passes the tests and the whole sign-off, and is what CI runs:
+
+    make test check
+
+The project needs the sign-off command `signoff`, installed on this machine, with ngspice 45 and
+the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every
+corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+all that failed is listed in `signoff/pending`, which CI prints. CI (`.ci/run`) installs `make`
+and a Python environment with pinned numpy and pytest, builds the sizing tables, and then runs
+`make test check`.
+
+Other targets: `make tables` writes gm/ID and starved-stage delay tables to `build/tables/`,
+`make bench BENCH=tia CORNER=ss_cold` runs one bench at one corner, and `make recorded` repeats
+the runs kept outside CI (below).
+
+## Blocks
+
+| Cell | File | Function |
+|---|---|---|
+| `bias_ota` | `spice/bias_ota.spice` | Two-stage Miller OTA with a PMOS input pair and cascoded second stage, forcing vref on the bank |
+| `bias_rbank` | `spice/bias_rbank.spice` | Complementary rsil and rhigh segments, one bypass switch of each pair on, R0 = 20 kOhm for every `mix` code |
+| `mirror_bank` | `spice/mirror_bank.spice` | Pass NMOS, PMOS master at I_ref = vref/R0, binary outputs of code/32 I_ref, `vp` and `vn` row diodes with MIM decoupling |
+| `ring` | `spice/ring.spice` | Five starved stages with a NAND enable, the electrode on one node, MIM loads on the other four, buffer and tri-state self-test tap |
+| `colsrc` | `spice/colsrc.spice` | 20 uA cascode NMOS source steered between the column and a dump to vdd |
+| `tia` | `spice/tia.spice` | Current-biased NMOS common-source TIA with an rppd feedback resistor, and the `ibias` master diode |
+
+`spice/bias.spice`, `spice/pixel.spice` and `spice/wicapring.spice` instantiate the leaves for
+one row's bias, one pixel and the two-row column. The `ibias` pin lands on the master diode in
+`tia`, and its gate line is distributed to every OTA tail and column source.
+
+## Ports of `wicapring`
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vref | in | 0.20 V reference (0.18 to 0.22 V), shared by all rows |
+| ibias | in | 10 uA into the pin |
+| en0, en1 | in | Row enable, static |
+| sel0, sel1 | in | Puts the row's ring on the self-test line `tap` |
+| mix0_[4:0], mix1_[4:0] | in | Resistor mix, static, `MIX_NOM` on every die |
+| ratio0_[6:0], ratio1_[6:0] | in | Mirror ratio code/32, trimmed per die at 27 C and 1.20 V |
+| electrode0, electrode1 | analog | Electrode plates |
+| tap | out | Self-test line to the edge counter |
+| out | out | TIA output, into 250 fF |
+
+## Resistor mix and trim
+
+RESISTOR_MIX
+
+## Recorded runs
+
+RECORDED
+
+## Substitutions and open items
+
+Everything that is not met or not built yet is listed in `signoff/pending` with its reason, and
+CI prints that list. The design review and the tests or runs that cover each finding are in
+`doc/design_review.rst`, and the failures met while designing are in `doc/failures.md`.

@@ -1,0 +1,63 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went in. Figures
+are from schematic simulations at the corner named.
+
+## Bias network
+
+**OTA loop gain 55 dB.** The reference loop's DC gain was 55 dB against the 60 dB budget. The lv
+NMOS reaches a gm/gds of only 30 to 40 even at L = 2 um, and it loaded both gain nodes. The second
+stage was cascoded, which gave 66.9 to 68.5 dB over the three corners.
+
+**Cascode in triode.** After the cascode went in, the phase margin fell to 56 deg and the gain did
+not improve. A 1u/4u diode made vcas 0.47 V, which left the second-stage device with 0.11 V across
+it. A 0.5u/5u diode (vcas 0.61 V) fixed it, and the pass device moved from 10u/0.5u to 4u/1u for
+more headroom.
+
+**Ratio switch leakage.** Drain switches of L = 0.13 um leak 3.1 nA/um at ff_hot, an estimated
+0.6 LSB at ratio code 1. They were lengthened to 0.5 um (0.32 nA/um).
+
+**vp copy error.** The NMOS that copies I_D from vn into the vp diode sees vp across it, not vn,
+and the lv NMOS has an Early voltage near 3 V, so the vp current came out 10% high at tt. A
+cascode does not fit at ratio 127 and ss_cold (vp 0.37 V, vn 0.52 V). The copy device was narrowed
+from 4 um to 3.7 um, which centres the ratio at tt (1.007). It stays 0.94 at ss_cold and 1.05 at
+ff_hot, and the drift runs carry that rest.
+
+**Bank TC moves between resistor corners.** rsil and rhigh spread differently, so at mid codes the
+bank's TC moves by +173 ppm/K at res bcs and -118 ppm/K at res wcs, against a 150 ppm/K line in
+the drift budget (about 1.0% of drift at 85 C instead of 0.9%). The complementary bank cannot
+change this, because it follows from the two sheet spreads. It is left to the drift row, which
+is measured at every corner.
+
+## Pixel
+
+(entries from the pixel's first cut are listed below)
+
+## TIA
+
+**Column too low with a longer input device.** With the input device at L = 0.18 um instead of
+0.13 um, VGS fell by about 40 mV at every corner (reverse short-channel effect), and the column at
+ff_hot went from 495 to 443 mV. L stays at 0.13 um.
+
+**Load PMOS out of headroom.** With a 6u/0.8u load, the load had only 0.33 V across it at ss_cold
+with 40 uA drawn from the column, the loop gain fell by about 2 dB, and the bandwidth fell to
+328 MHz. A 10u/1u load restored 363 MHz.
+
+**No break point for the loop.** The TIA's loop closes inside the cell, and the cell holds no ideal
+source, so no voltage can be injected in series from the bench. The phase margin is taken from the
+two-port return ratio of the cell with its loads on, T = -y12 (y21 - y12) / (y11 y22 - y12^2). In
+a scratch copy with the input gate split out, a true double injection at the gate read 1.7 deg
+lower at every corner (67.8, 66.6 and 69.7 deg at tt, ss_cold and ff_hot).
+
+## Benches
+
+**Floating double-layer node.** The electrode model joins two capacitors (C_sen and the double
+layer) at a node with no DC path, so every operating point failed with a singular matrix and fell
+back to a transient one. The bench model now gives the double layer its charge-transfer
+resistance (1 GOhm), which is far too large to matter at the ring's frequency.
+
+**Trim runs too slow.** One transient of a row with its bias network at a fixed 20 ps step took
+3.5 minutes for 2 us, so the drift bench alone would have taken hours a corner. The step is now
+100 ps, the supply ramps in 0.1 us, the windows hold 20 to 40 periods, and the trim steps run with
+reltol = 1e-3 (they only pick a code), while every figure that is judged comes from a run at
+reltol = 1e-4.
