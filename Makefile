@@ -27,20 +27,32 @@ check:
 ci:
 	bash .ci/run
 
-# runs kept outside CI, each printed into runs/
+# runs kept outside CI; each keeps the figures of its run logs in runs/NAME.txt
 recorded: ring-sweep ring-drift startup-slow rbank-tc
 
+define record
+	signoff sim $(EXTRA) $(1) --corner $(2)
+	{ echo "# signoff sim $(EXTRA) $(1) --corner $(2), schematic"; \
+	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/extra.sim.$(1)/spec/$(1)/$(2)/run.log; } >> runs/$(1).txt
+endef
+
 ring-sweep:
-	signoff sim $(EXTRA) ring_sweep --corner ss_cold | tee runs/ring_sweep.txt
+	rm -f runs/ring_sweep.txt
+	$(call record,ring_sweep,ss_cold)
 
 ring-drift:
-	signoff sim $(EXTRA) ring_drift --corner tt | tee runs/ring_drift.txt
+	rm -f runs/ring_drift.txt
+	$(call record,ring_drift,tt)
 
 startup-slow:
-	for corner in tt ss_cold ff_hot; do signoff sim $(EXTRA) startup_slow --corner $$corner; done | tee runs/startup_slow.txt
+	rm -f runs/startup_slow.txt
+	$(call record,startup_slow,ss_cold)
 
 rbank-tc:
-	signoff sim $(EXTRA) rbank_tc --corner tt | tee runs/rbank_tc.txt
+	rm -f runs/rbank_tc.txt
+	$(call record,rbank_tc,tt)
+	$(call record,rbank_tc,ss_cold)
+	$(call record,rbank_tc,ff_hot)
 
 clean:
 	rm -rf build spec

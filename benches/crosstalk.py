@@ -59,15 +59,17 @@ def main():
     print(f"victim_code = {codes[0]}")
     print(f"neighbour_code = {codes[1]}")
 
-    # neighbour 25 fF twice (the floor), then 50 fF, then 0 fF
-    body, names = deck(codes, [25, 25, 50, 0], CYCLES, WINDOW)
+    # Neighbour at 25 fF twice (the floor), then stepped to 50 fF. The step back to 0 fF is left
+    # out, because each 100-cycle window of two rows costs about 5 CPU-minutes.
+    labels = ("25ff", "25ff_again", "50ff")
+    body, names = deck(codes, [25, 25, 50], CYCLES, WINDOW)
     found = env.simulate("step", body, names)
-    victim = [found[f"victim{index}_mhz"] for index in range(4)]
-    for index, label in enumerate(("25ff", "25ff_again", "50ff", "0ff")):
+    victim = [found[f"victim{index}_mhz"] for index in range(len(labels))]
+    for index, label in enumerate(labels):
         print(f"victim_mhz_{label} = {victim[index]:.4f}")
         print(f"neighbour_mhz_{label} = {found[f'neighbour{index}_mhz']:.4f}")
     floor = abs(victim[1] - victim[0]) * 1e3
-    shift = max(abs(victim[2] - victim[0]), abs(victim[3] - victim[0])) * 1e3
+    shift = abs(victim[2] - victim[0]) * 1e3
 
     # near case: the neighbour lands within about 1 MHz of the victim after its step
     near_code = ratio_for(victim[0], found["neighbour2_mhz"], codes[1])

@@ -31,7 +31,7 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - serious
      - The OTA tail is mirrored from ``ibias``, and every oscillator and loop bench starts from a
        supply ramp.
-     - ``startup`` at every corner; ``make startup-slow`` (20 us ramp), recorded in
+     - ``startup`` at every corner; ``make startup-slow`` (20 us ramp at ss_cold), recorded in
        ``runs/startup_slow.txt``
    * - R3
      - The edge counter had no reset, hung on a stopped ring, and had to count a ring near 300 MHz.
@@ -44,8 +44,10 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - 40 um plates at a 40 um pitch touch, and at a 2 um gap they couple by about 2.3 fF, which no
        bench modelled.
      - serious
-     - 50 um pitch, 0.5 fF budget, and a plate-to-plate capacitor in every two-pixel bench.
-     - ``crosstalk``, ``mismatch`` and ``channel`` carry ``cplate``; the extraction of two abutted
+     - 50 um pitch, 0.5 fF budget, and a plate-to-plate capacitor in every two-pixel bench. The
+       kit's TopMetal2 sidewall figure gives 0.76 fF at a 10 um gap, above the budget, so the
+       benches carry 0.76 fF and the drawn pixel needs a grounded guard between the plates.
+     - ``crosstalk``, ``mismatch`` and ``channel`` carry 0.76 fF; the extraction of two abutted
        pixels is not built yet (pixel layout)
    * - R5
      - A solid 40 um TopMetal2 plate breaks the kit's slit rule for metal wider than 30 um.

@@ -87,11 +87,41 @@ one row's bias, one pixel and the two-row column. The `ibias` pin lands on the m
 
 ## Resistor mix and trim
 
-RESISTOR_MIX
+The bank holds five complementary pairs of equal rsil and rhigh segments. Each mix bit puts its
+rsil segment in and bypasses the rhigh one, or the other way round, so exactly one switch of each
+pair conducts in every code, and R0 stays at 20.00 kOhm (within 0.04%) while the TC steps by
+about 113 ppm/K from -1012 ppm/K (code 0) to +2503 ppm/K (code 31) at tt. The table of every code
+at three corners is `runs/rbank_tc.txt` (`make rbank-tc`).
+
+The ring's own drift at constant current, measured at tt with an ideal 13.5 uA into the row
+diodes, is +29 ppm/K over -20 to 85 C with a spread of 0.74% (`runs/ring_drift.txt`,
+`make ring-drift`). The whole row, with the mirror and its vp copy in the loop, needs more: a
+drift run at tt and 1.20 V with mix code 16 (+802 ppm/K) fell by 627 ppm/K, so the row's own TC
+is about +175 ppm/K, which lies between codes 10 (+123 ppm/K) and 11 (+236 ppm/K). Code 10 gave
+the smaller worst deviation once the curvature is counted, so `MIX_NOM` = 10 for every die
+(`wicapring/bench.py` and the mix pins of every deck). This choice is made at tt alone; the
+minimax over the nine drift runs and the crossings is still open.
+
+The ratio code is trimmed per die at 27 C and 1.20 V by proportion: one transient at a first
+guess, the code scaled by the frequency ratio, and a confirming run. Where a row sets the bias
+for a frequency (slope), vref is then scaled within 0.18 to 0.22 V until the frequency is within
+0.3%. Trim steps run at reltol = 1e-3 because they only choose a code, and every judged figure
+comes from a run at reltol = 1e-4.
 
 ## Recorded runs
 
-RECORDED
+These runs are kept outside CI and repeated with `make recorded`. Their figures are kept in
+`runs/`, each file headed by the command that made it.
+
+| Run | File | Result |
+|---|---|---|
+| Ring frequency against C_sen, 0 to 60 fF, ss_cold, code 55 (finding R1) | `runs/ring_sweep.txt` | 85.7 MHz at 0 fF to 61.0 MHz at 60 fF; the local slope falls from 609 to 285 kHz/fF at this fixed bias, about 700 kHz/fF at 50 fF when scaled by f squared to 100 MHz, so the sensed node still reaches the rails |
+| Ring drift at constant current, tt | `runs/ring_drift.txt` | +29 ppm/K, 0.74% spread |
+| Bank resistance and TC for every mix code, tt, ss_cold, ff_hot | `runs/rbank_tc.txt` | R0 20.00 kOhm at tt for every code, TC steps at most 122 ppm/K |
+| Start-up from a 20 us ramp at ss_cold (finding R2) | `runs/startup_slow.txt` | STARTUP_SLOW |
+
+The ring sweep ran with mix code 16, before `MIX_NOM` was chosen. At -20 C this changes the row
+current by about 3%, which does not bear on the shape of the sweep.
 
 ## Substitutions and open items
 

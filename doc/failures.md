@@ -31,7 +31,35 @@ is measured at every corner.
 
 ## Pixel
 
-(entries from the pixel's first cut are listed below)
+**First tuning bench took 9 minutes and printed nothing.** The operating point was singular at the
+electrode's inner node (two capacitors in series), a threshold written as a control vector was not
+accepted by `meas`, and the step was 10 ps. The bench now starts from the supply ramp with `uic`,
+measures `v(out) - 0.5*v(vdd)` against zero, and steps at 200 ps at code 127 (the frequency moved
+0.08% against 50 ps).
+
+**Windows ran past the record at ss_cold.** The ring runs 30 to 40% below its tt frequency at
+ss_cold, so the measures of tuning, startup and the C_sen sweep ran out of record. The windows are
+now sized for the slowest corner.
+
+**Column source below 1 MOhm at ff_hot.** A long diode for the cascode gate and a short cascode
+drift apart with temperature, and at ff_hot the 1 MOhm point moved to 0.53 to 0.74 V. The cascode
+gate now comes from a diode at twice the cascode's current density stacked on a 0.3u/2u device
+whose gate is on vcas.
+
+**Column switch dropped 150 mV at ss_cold.** The 2 um steering switch was too small for the gate
+drive left at 1.08 V, and it was widened to 4 um.
+
+**tuning_high misses at ss_cold (open).** Code 127 gives 143.0 MHz at 25 fF against 150 MHz. The
+row current is about 15% low there (34.7 uA at code 127), and at ss and 1.08 V the ring runs 20 to
+30% below I/(V C) because each switch needs |Vt| plus its overdrive before it carries I_D.
+Doubling or halving the switches made it worse (130 and 139 MHz in a stand-in ring), and so did
+moving the switches to the rail side. Smaller MIM loads (3.3 um) gave 8% more but break the 1.5x
+rule of finding R1. It stays open.
+
+**Plate coupling above its budget.** The kit's TopMetal2 sidewall figure
+(227.3/(s + 1.893) aF/um) gives 0.76 fF over 40 um at a 10 um gap, against a 0.5 fF budget. The
+two-pixel benches use 0.76 fF until the pixel is drawn, where a grounded guard between the plates
+is the planned fix.
 
 ## TIA
 
