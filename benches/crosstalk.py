@@ -14,7 +14,10 @@ FIRST_CODES = (52, 63)
 TRIMS = 3
 RAMP = 0.1e-6
 SETTLE = 0.5e-6
-TRIM_PERIODS = 20
+TRIM_PERIODS = 12
+# The first trim step runs before any frequency is known, so its windows are sized for 60% of
+# the target (ss_cold runs 30 to 40% below tt at the same code).
+SLOWEST = 0.6
 SKIP = 100e-9
 CYCLES = 100
 WINDOW = SKIP + 1.08 * CYCLES / (VICTIM_MHZ * 1e6)
@@ -45,37 +48,36 @@ def deck(codes, neighbour_ff, periods, window, coarse=False):
 def main():
     env = Environment()
 
-    # trim both rows at once, by proportion
-    codes = list(FIRST_CODES)
+    # trim both rows at once, by proportion; the neighbour also takes its 50 fF step, for the near case
+    codes, expected = list(FIRST_CODES), SLOWEST * VICTIM_MHZ
     for attempt in range(TRIMS):
-        window = SKIP + 1.3 * TRIM_PERIODS / (VICTIM_MHZ * 1e6)
-        body, names = deck(codes, [25], TRIM_PERIODS, window, coarse=True)
-        found = env.simulate(f"trim{attempt}", body, names)
-        better = [ratio_for(VICTIM_MHZ, found["victim0_mhz"], codes[0]),
-                  ratio_for(NEIGHBOUR_MHZ, found["neighbour0_mhz"], codes[1])]
+        window = SKIP + 1.3 * TRIM_PERIODS / (expected * 1e6)
+        body, names = deck(codes, [25, 50], TRIM_PERIODS, window, coarse=True)
+        trim = env.simulate(f"trim{attempt}", body, names)
+        better = [ratio_for(VICTIM_MHZ, trim["victim0_mhz"], codes[0]),
+                  ratio_for(NEIGHBOUR_MHZ, trim["neighbour0_mhz"], codes[1])]
         if better == codes or attempt == TRIMS - 1:
             break
+        expected = 0.9 * trim["victim0_mhz"] * better[0] / codes[0]
         codes = better
+    near_code = ratio_for(trim["victim0_mhz"], trim["neighbour1_mhz"], codes[1])
     print(f"victim_code = {codes[0]}")
     print(f"neighbour_code = {codes[1]}")
+    print(f"near_code = {near_code}")
 
-    # Neighbour at 25 fF twice (the floor), then stepped to 50 fF. The step back to 0 fF is left
-    # out, because each 100-cycle window of two rows costs about 5 CPU-minutes.
+    # Neighbour at 25 fF twice (the floor), then stepped to 50 fF, and the near case, where the
+    # stepped neighbour lands within about 1 MHz of the victim. The two runs share no state, so
+    # they run side by side. The step back to 0 fF is left out, because each 100-cycle window of
+    # two rows costs about 5 CPU-minutes.
     labels = ("25ff", "25ff_again", "50ff")
-    body, names = deck(codes, [25, 25, 50], CYCLES, WINDOW)
-    found = env.simulate("step", body, names)
-    victim = [found[f"victim{index}_mhz"] for index in range(len(labels))]
+    step, near = env.simulate_together([("step", *deck(codes, [25, 25, 50], CYCLES, WINDOW)),
+                                        ("near", *deck([codes[0], near_code], [25, 50], CYCLES, WINDOW))])
+    victim = [step[f"victim{index}_mhz"] for index in range(len(labels))]
     for index, label in enumerate(labels):
         print(f"victim_mhz_{label} = {victim[index]:.4f}")
-        print(f"neighbour_mhz_{label} = {found[f'neighbour{index}_mhz']:.4f}")
+        print(f"neighbour_mhz_{label} = {step[f'neighbour{index}_mhz']:.4f}")
     floor = abs(victim[1] - victim[0]) * 1e3
     shift = abs(victim[2] - victim[0]) * 1e3
-
-    # near case: the neighbour lands within about 1 MHz of the victim after its step
-    near_code = ratio_for(victim[0], found["neighbour2_mhz"], codes[1])
-    body, names = deck([codes[0], near_code], [25, 50], CYCLES, WINDOW)
-    near = env.simulate("near", body, names)
-    print(f"near_code = {near_code}")
     print(f"near_gap_mhz = {abs(near['neighbour1_mhz'] - near['victim1_mhz']):.4f}")
     print(f"near_shift_khz = {abs(near['victim1_mhz'] - near['victim0_mhz']) * 1e3:.2f}")
 

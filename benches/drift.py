@@ -17,11 +17,14 @@ TRIMS = 3
 RAMP = 0.1e-6
 SETTLE = 0.5e-6
 PERIODS = 20
+# The first trim step runs before any frequency is known, so its window holds 20 periods at 60% of
+# the target (ss_cold runs 30 to 40% below tt at the same code).
+SLOWEST = 0.6
 
 
-def deck(code, level, temps, coarse=False):
+def deck(code, level, temps, expected_mhz, coarse=False):
     """One transient a temperature, each from the supply ramp; a coarse one is only a trim step."""
-    stop = SETTLE + 1.3 * PERIODS / (TARGET_MHZ * 1e6)
+    stop = SETTLE + 1.25 * PERIODS / (expected_mhz * 1e6)
     lines = supply(RAMP, level=level) + row(0, code) + column() + electrodes(["electrode0"], [25e-15])
     lines += [".control", "save v(xpixel0.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
     for temp in temps:
@@ -41,20 +44,22 @@ def main():
     env = Environment()
 
     # trim by proportion at 27 C, 1.20 V
-    code = FIRST_CODE
+    code, expected = FIRST_CODE, SLOWEST * TARGET_MHZ
     for attempt in range(TRIMS):
-        body = "\n".join(deck(code, TRIM_SUPPLY, [TRIM_TEMP], coarse=True))
+        body = "\n".join(deck(code, TRIM_SUPPLY, [TRIM_TEMP], expected, coarse=True))
         found = env.simulate(f"trim{attempt}", body, labels([TRIM_TEMP]))
         trimmed = found[labels([TRIM_TEMP])[0]]
         better = ratio_for(TARGET_MHZ, trimmed, code)
         if better == code or attempt == TRIMS - 1:
             break
+        expected = 0.85 * trimmed * better / code
         code = better
     print(f"trim_code = {code}")
     print(f"trim_mhz = {trimmed:.4f}")
 
     # temperatures at the run's supply
-    found = env.simulate("temperatures", "\n".join(deck(code, f"{env.vdd:.6g}", TEMPS)), labels(TEMPS))
+    body = "\n".join(deck(code, f"{env.vdd:.6g}", TEMPS, 0.85 * trimmed))
+    found = env.simulate("temperatures", body, labels(TEMPS))
     reference = found[labels([TRIM_TEMP])[0]]
     worst = 0.0
     for temp, label in zip(TEMPS, labels(TEMPS)):

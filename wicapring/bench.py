@@ -1,5 +1,6 @@
 """Decks for the trim benches, built on signoff's header and netlist and run one ngspice at a time."""
 
+import concurrent.futures
 import math
 import os
 import re
@@ -83,6 +84,15 @@ class Environment:
         if missing:
             raise SimulationError(f"{name}: no {', '.join(missing)} in {log}")
         return {figure: found[figure.lower()] for figure in figures}
+
+
+    def simulate_together(self, runs):
+        """Several independent decks side by side, one ngspice each; their figures in the same order."""
+        if self.runs == 0:
+            self.start()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            futures = [pool.submit(self.simulate, name, body, figures) for name, body, figures in runs]
+            return [future.result() for future in futures]
 
 
 def bits(code, width):

@@ -31,7 +31,40 @@ a narrow range.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), printed by
+`signoff run signoff/wicapring.toml` in CI on a clean clone, at the three corners of the
+specification: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs) and
+ff_hot (ff, 1.32 V, 85 C, bcs). Rows not met stand in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| tuning_low, f at code 1, 25 fF | <= 15 MHz | 2.16 | 1.79 | 2.60 | met |
+| tuning_high, f at code 127, 25 fF | >= 150 MHz | 206.6 | 138.4 | 270.5 | missed at ss_cold |
+| slope, least df/dC over 0 to 50 fF at 100 MHz | >= 400 kHz/fF | 332 | 395 | 360 | missed, at 50 fF |
+| drift, trimmed 80 MHz pixel, -20 to 85 C | <= 3% | 3.16 | 5.39 at 1.08 V | 4.63 | missed |
+| f0_sigma, two pixels on one bias, 30 samples | <= 2% | 0.56 | | | met |
+| crosstalk, 90 MHz victim, neighbour steps 25 fF | <= 100 kHz | XT_TT | XT_SS | XT_FF | XT_STATUS |
+| tia_gain | >= 2000 Ohm | 2724 | 3003 | 2446 | met |
+| tia_bandwidth | >= 250 MHz | 439 | 421 | 450 | met |
+| tia_phase_margin | >= 55 deg | 69.5 | 68.2 | 71.4 | met |
+| power, one pixel at 99.6 MHz, TIA, tap selected | <= 3.5 mW | 1.07 | | | met |
+| channel_typ and channel, smaller tone at the output | >= 10 mV | 31.2 | 32.7 | 29.5 | met |
+| bias_loop_pm, worst of 32 mix codes | >= 55 deg | 73.5 | 77.0 | 68.9 | met |
+| startup, settle from a 1 us ramp | <= 2 us | 1.00 | 0.96 | 1.00 | met |
+| model_error, counter, flow rows | | | | | not built |
+| jitter (stretch) | <= 5 ps | | | | not built |
+
+Other figures of the same run: the channel's column margin over the column source's saturation
+voltage is 245, 360 and 152 mV, with the rings at 71.7 and 95.8 MHz at tt; the TIA draws 0.92 mW
+at tt and holds its input at 571 mV (559 mV with 40 uA drawn from the column); the reference
+loop's DC gain is at least 66.9 dB. The drift row runs at 1.08, 1.20 and 1.32 V at each corner,
+and the table gives the worst of the three (tt: 3.16, 0.84 and 2.39%; ff_hot: 2.24, 3.91 and
+4.63%). The ss_cold figure is from `signoff sim signoff/wicapring.toml drift --corner ss_cold
+--at vdd=1.08`, run after the bench's first windows were widened for the slow corner.
+
+CI took CI_TIME of wall time on 8 cores, faults included, against an aim of 30 minutes. The
+trim benches (drift, slope, crosstalk) take most of it, because one microsecond of a row with its
+bias network costs about two CPU-minutes in ngspice with the kit's PSP models.
 
 ## Running it
 
@@ -118,7 +151,7 @@ These runs are kept outside CI and repeated with `make recorded`. Their figures 
 | Ring frequency against C_sen, 0 to 60 fF, ss_cold, code 55 (finding R1) | `runs/ring_sweep.txt` | 85.7 MHz at 0 fF to 61.0 MHz at 60 fF; the local slope falls from 609 to 285 kHz/fF at this fixed bias, about 700 kHz/fF at 50 fF when scaled by f squared to 100 MHz, so the sensed node still reaches the rails |
 | Ring drift at constant current, tt | `runs/ring_drift.txt` | +29 ppm/K, 0.74% spread |
 | Bank resistance and TC for every mix code, tt, ss_cold, ff_hot | `runs/rbank_tc.txt` | R0 20.00 kOhm at tt for every code, TC steps at most 122 ppm/K |
-| Start-up from a 20 us ramp at ss_cold (finding R2) | `runs/startup_slow.txt` | STARTUP_SLOW |
+| Start-up from a 20 us ramp at ss_cold (finding R2) | `runs/startup_slow.txt` | the ring settles within 1% of its final 72.3 MHz at 19.6 us of the 20 us ramp, so the row does not stay dead |
 
 The ring sweep ran with mix code 16, before `MIX_NOM` was chosen. At -20 C this changes the row
 current by about 3%, which does not bear on the shape of the sweep.

@@ -29,6 +29,12 @@ the drift budget (about 1.0% of drift at 85 C instead of 0.9%). The complementar
 change this, because it follows from the two sheet spreads. It is left to the drift row, which
 is measured at every corner.
 
+**Drift moves with the supply (open).** Trimmed to 80 MHz at 27 C and 1.20 V with `MIX_NOM` = 10,
+the row at tt stays within 0.84% at 1.20 V, but rises with temperature at 1.08 V (3.16%) and falls
+at 1.32 V (2.39%), so the row's own TC moves by about 800 ppm/K across the supply range. At
+ss_cold and 1.08 V the deviation is 5.39%, and at ff_hot and 1.32 V 4.63%. A single mix code can
+only centre this, and the minimax over the nine drift runs is still to be done. It stays open.
+
 ## Pixel
 
 **First tuning bench took 9 minutes and printed nothing.** The operating point was singular at the
@@ -55,6 +61,13 @@ row current is about 15% low there (34.7 uA at code 127), and at ss and 1.08 V t
 Doubling or halving the switches made it worse (130 and 139 MHz in a stand-in ring), and so did
 moving the switches to the rail side. Smaller MIM loads (3.3 um) gave 8% more but break the 1.5x
 rule of finding R1. It stays open.
+
+**Slope falls below 400 kHz/fF near 50 fF (open).** With the bias set for 100 MHz at each point,
+the slope bench at tt gave 832, 730, 643, 544 and 431 kHz/fF at 0, 10, 20, 30 and 40 fF (its run
+at tt stopped on the 30-minute limit before 50 fF). A plain f = K/(C0 + C) would give about 540
+at 50 fF. The electrode's series resistance (7.75 kOhm with 50 fF is 0.39 ns, against a stage
+transition near 1 ns at 100 MHz) lets the sensed node cross before C_sen has followed, so each
+added fF counts for less as C_sen grows (finding R11). It stays open.
 
 **Plate coupling above its budget.** The kit's TopMetal2 sidewall figure
 (227.3/(s + 1.893) aF/um) gives 0.76 fF over 40 um at a 10 um gap, against a 0.5 fF budget. The
