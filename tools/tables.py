@@ -70,7 +70,7 @@ def run(deck, folder):
     path = folder / "deck.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=600)
+                            env={**os.environ, "PDK": "ihp-sg13g2"})
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         sys.exit(f"tables: ngspice failed in {folder}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
 

@@ -65,11 +65,8 @@ class Environment:
         includes += [f".include {ROOT / level}" for level in LEVELS]
         deck.write_text(f"* {name}\n" + "\n".join(includes) + "\n" + body.strip() + "\n.end\n")
         log = self.folder / f"{name}.log"
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
-                                    text=True, timeout=1800)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice ran past 30 minutes") from None
+        # No time-out here: the bench's own limit in the sign-off configuration ends a run that hangs.
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log.write_text(result.stdout + result.stderr)
         errors = [line for line in (result.stdout + result.stderr).split("\n")
                   if re.search(r"(?i)\berror\b|timestep too small|singular matrix", line)]

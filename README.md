@@ -43,7 +43,7 @@ ff_hot (ff, 1.32 V, 85 C, bcs). Rows not met stand in `signoff/pending`.
 | slope, least df/dC over 0 to 50 fF at 100 MHz | >= 400 kHz/fF | 332 | 395 | 360 | missed, at 50 fF |
 | drift, trimmed 80 MHz pixel, -20 to 85 C | <= 3% | 3.16 | 5.39 at 1.08 V | 4.63 | missed |
 | f0_sigma, two pixels on one bias, 30 samples | <= 2% | 0.56 | | | met |
-| crosstalk, 90 MHz victim, neighbour steps 25 fF | <= 100 kHz | XT_TT | XT_SS | XT_FF | XT_STATUS |
+| crosstalk, 90 MHz victim, neighbour steps 25 fF | <= 100 kHz | 23.1 | 13.3 | 60.7 | met |
 | tia_gain | >= 2000 Ohm | 2724 | 3003 | 2446 | met |
 | tia_bandwidth | >= 250 MHz | 439 | 421 | 450 | met |
 | tia_phase_margin | >= 55 deg | 69.5 | 68.2 | 71.4 | met |
@@ -60,7 +60,11 @@ at tt and holds its input at 571 mV (559 mV with 40 uA drawn from the column); t
 loop's DC gain is at least 66.9 dB. The drift row runs at 1.08, 1.20 and 1.32 V at each corner,
 and the table gives the worst of the three (tt: 3.16, 0.84 and 2.39%; ff_hot: 2.24, 3.91 and
 4.63%). The ss_cold figure is from `signoff sim signoff/wicapring.toml drift --corner ss_cold
---at vdd=1.08`, run after the bench's first windows were widened for the slow corner.
+--at vdd=1.08`, run after the bench's first windows were widened for the slow corner, and so
+is the crosstalk figure at ss_cold (`signoff sim signoff/wicapring.toml crosstalk --corner
+ss_cold`). That run also printed a no-step floor of 10.5 kHz and a near case, with the stepped
+neighbour 1.04 MHz from the victim, in which the victim moved by 76.5 kHz. At tt and ff_hot the
+floors were 9.9 and 0.9 kHz.
 
 CI took CI_TIME of wall time on 8 cores, faults included, against an aim of 30 minutes. The
 trim benches (drift, slope, crosstalk) take most of it, because one microsecond of a row with its

@@ -102,3 +102,8 @@ resistance (1 GOhm), which is far too large to matter at the ring's frequency.
 100 ps, the supply ramps in 0.1 us, the windows hold 20 to 40 periods, and the trim steps run with
 reltol = 1e-3 (they only pick a code), while every figure that is judged comes from a run at
 reltol = 1e-4.
+
+**Crosstalk run stopped by its own time limit.** In a full CI run the 100-cycle step run of two
+rows at tt took more than 30 minutes of wall time on a loaded machine, and the bench's own
+30-minute limit on each ngspice ended it, so the row could not be judged there. The limit inside
+the bench is gone, and the bench's `minutes` in the sign-off configuration bounds the run.
