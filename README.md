@@ -32,7 +32,8 @@ a narrow range.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), printed by
-`signoff run signoff/wicapring.toml` in CI on a clean clone, at the three corners of the
+`signoff run signoff/wicapring.toml` in CI on a clean clone (exceptions are named below the
+table), at the three corners of the
 specification: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs) and
 ff_hot (ff, 1.32 V, 85 C, bcs). Rows not met stand in `signoff/pending`.
 
@@ -66,7 +67,11 @@ ss_cold`). That run also printed a no-step floor of 10.5 kHz and a near case, wi
 neighbour 1.04 MHz from the victim, in which the victim moved by 76.5 kHz. At tt and ff_hot the
 floors were 9.9 and 0.9 kHz.
 
-CI took CI_TIME of wall time on 8 cores, faults included, against an aim of 30 minutes. The
+The last whole CI run on a clean clone took 86 minutes of wall time on 8 cores, faults included,
+against an aim of 30 minutes. Its crosstalk runs at tt and ff_hot were ended by a 30-minute limit
+inside the bench, which has since been removed, so the crosstalk figures at tt and ff_hot in the
+table come from the CI run before it (the same benches with narrower first trim windows), and a
+whole run is expected to take about 90 minutes. Every other row of that run matched the table. The
 trim benches (drift, slope, crosstalk) take most of it, because one microsecond of a row with its
 bias network costs about two CPU-minutes in ngspice with the kit's PSP models.
 
