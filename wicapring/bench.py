@@ -1,4 +1,4 @@
-"""Decks for the trim benches, built on signoff's header and netlist and run one ngspice at a time."""
+"""Decks for the trim benches, built on signoff's header and netlist, one ngspice a deck."""
 
 import concurrent.futures
 import math
@@ -81,7 +81,6 @@ class Environment:
         if missing:
             raise SimulationError(f"{name}: no {', '.join(missing)} in {log}")
         return {figure: found[figure.lower()] for figure in figures}
-
 
     def simulate_together(self, runs):
         """Several independent decks side by side, one ngspice each; their figures in the same order."""
