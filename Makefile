@@ -6,7 +6,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all tables test bench check ci recorded ring-sweep ring-drift startup-slow rbank-tc clean
+.PHONY: all tables test bench gds pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study clean
 
 all: tables test check
 
@@ -20,8 +20,23 @@ test:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the pixel's layout, drawn from its schematic into build/gds/pixel.gds
+gds:
+	$(PYTHON) layout/pixel.py
+
+# the drawn pixel's configuration alone
+pixel: gds
+	signoff run signoff/pixel.toml
+
+# two abutted pixels extracted once for the plate-to-plate capacitance, kept in runs/plate_pair.txt
+plate-pair: gds
+	$(PYTHON) layout/pixel.py --pair
+	signoff extract build/layout_work/plate_pair.toml pixel_pair
+	{ echo "# make plate-pair: signoff extract build/layout_work/plate_pair.toml pixel_pair (Magic, parasitics c)"; \
+	  $(PYTHON) layout/pixel.py --capacitance build/extracted/pixel_pair.spice electrode0 electrode1; } > runs/plate_pair.txt
+
 # every configuration in signoff/, whole; only SIGNOFF PASS is signed off
-check:
+check: gds
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
 
 ci:
@@ -29,6 +44,12 @@ ci:
 
 # runs kept outside CI; each keeps the figures of its run logs in runs/NAME.txt
 recorded: ring-sweep ring-drift startup-slow rbank-tc
+
+# ring topology study, each candidate alone on an ideal row current; about 30 CPU-minutes a candidate
+ring-study:
+	{ echo "# $(PYTHON) tools/ring_study.py, schematic, ideal row current, ideal loads"; \
+	  $(PYTHON) tools/ring_study.py; } > runs/ring_study.txt.new
+	mv runs/ring_study.txt.new runs/ring_study.txt
 
 define record
 	signoff sim $(EXTRA) $(1) --corner $(2)
@@ -53,6 +74,20 @@ rbank-tc:
 	$(call record,rbank_tc,tt)
 	$(call record,rbank_tc,ss_cold)
 	$(call record,rbank_tc,ff_hot)
+
+# each block's shortest bench at the crossings of runs/extra.toml, all in runs/crossings.txt;
+# a subset: make crossings CROSSINGS=ss_hot_low CROSSING_BENCHES="bias_loop tia"
+CROSSINGS ?= ss_hot_low ff_hot_low ss_cold_resbcs ff_hot_reswcs
+CROSSING_BENCHES ?= bias_loop tia tuning startup channel
+
+crossings:
+	rm -f runs/crossings.txt
+	set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  folder=build/signoff/extra.sim.$$bench/spec/$$bench/$$corner; \
+	  signoff sim $(EXTRA) $$bench --corner $$corner; \
+	  { echo "# signoff sim $(EXTRA) $$bench --corner $$corner, schematic"; \
+	    cat $$folder/run.log $$(ls $$folder/post.log 2>/dev/null) | grep -E '^[A-Za-z_][A-Za-z0-9_]* = '; } >> runs/crossings.txt; \
+	done; done
 
 clean:
 	rm -rf build spec

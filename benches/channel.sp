@@ -81,10 +81,27 @@ tran 100p 2.5u 0.5u 100p
 * each ring's own frequency
 meas tran supply_mean avg v(vdd) from=0.5u to=2.5u
 let half = supply_mean/2
-meas tran ring0_period trig v(xchannel.xpixel0.ring_out) val=$&half rise=1 targ v(xchannel.xpixel0.ring_out) val=$&half rise=101
-meas tran ring1_period trig v(xchannel.xpixel1.ring_out) val=$&half rise=1 targ v(xchannel.xpixel1.ring_out) val=$&half rise=101
-let ring0_value = 100/ring0_period/1e6
-let ring1_value = 100/ring1_period/1e6
+
+* The period count comes from the first ten periods, with 10% to spare, so a slow slot at a
+* slow corner still fits the record (ten periods fit down to about 6 MHz).
+let rel0 = v(xchannel.xpixel0.ring_out) - half
+meas tran ring0_start when rel0=0 rise=1 > /dev/null
+meas tran ring0_tenth when rel0=0 rise=11 > /dev/null
+let ring0_periods = floor(0.9*(2.5e-6 - ring0_start)/((ring0_tenth - ring0_start)/10))
+let ring0_last = ring0_periods + 1
+meas tran ring0_end when rel0=0 rise=$&ring0_last > /dev/null
+let ring0_value = ring0_periods/(ring0_end - ring0_start)/1e6
+
+let rel1 = v(xchannel.xpixel1.ring_out) - half
+meas tran ring1_start when rel1=0 rise=1 > /dev/null
+meas tran ring1_tenth when rel1=0 rise=11 > /dev/null
+let ring1_periods = floor(0.9*(2.5e-6 - ring1_start)/((ring1_tenth - ring1_start)/10))
+let ring1_last = ring1_periods + 1
+meas tran ring1_end when rel1=0 rise=$&ring1_last > /dev/null
+let ring1_value = ring1_periods/(ring1_end - ring1_start)/1e6
+
+echo "ring0_periods = $&ring0_periods"
+echo "ring1_periods = $&ring1_periods"
 echo "f_ring0_mhz = $&ring0_value"
 echo "f_ring1_mhz = $&ring1_value"
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Shift of a 90 MHz pixel when the 110 MHz pixel on its column steps by 25 fF, with the floor and a near case."""
+"""Shift of a 90 MHz pixel when the 110 MHz pixel on its column steps by 25 fF either way, with the floor and a near case."""
 
 import sys
 from pathlib import Path
@@ -10,7 +10,7 @@ from wicapring.bench import (Environment, SimulationError, column, electrodes, f
 
 VICTIM_MHZ = 90.0
 NEIGHBOUR_MHZ = 110.0
-FIRST_CODES = (52, 63)
+FIRST_CODES = (55, 67)
 TRIMS = 3
 RAMP = 0.1e-6
 SETTLE = 0.5e-6
@@ -22,6 +22,10 @@ SKIP = 100e-9
 CYCLES = 100
 WINDOW = SKIP + 1.08 * CYCLES / (VICTIM_MHZ * 1e6)
 
+# Each case is its own transient: a 25 fF reference window, then the neighbour's capacitance
+# for the second window. The near case runs the neighbour at its near code.
+CASES = (("floor", (25, 25)), ("up", (25, 50)), ("down", (25, 0)), ("near", (25, 50)))
+
 
 def deck(codes, neighbour_ff, periods, window, coarse=False):
     """Both rows on one column; the neighbour's capacitance steps at each window's start."""
@@ -29,7 +33,8 @@ def deck(codes, neighbour_ff, periods, window, coarse=False):
     for index in range(1, len(neighbour_ff)):
         change = (neighbour_ff[index] - neighbour_ff[index - 1]) * 1e-15
         if change:
-            expression += f" + {change:.6g}*(time > {SETTLE + index * window:.6g} ? 1 : 0)"
+            sign = "+" if change > 0 else "-"
+            expression += f" {sign} {abs(change):.6g}*(time > {SETTLE + index * window:.6g} ? 1 : 0)"
     stop = SETTLE + len(neighbour_ff) * window
     lines = supply(RAMP) + row(0, codes[0]) + row(1, codes[1], select=1) + column()
     lines += electrodes(["electrode0", "electrode1"], [25e-15, f"'{expression}'"])
@@ -65,25 +70,35 @@ def main():
     print(f"neighbour_code = {codes[1]}")
     print(f"near_code = {near_code}")
 
-    # Neighbour at 25 fF twice (the floor), then stepped to 50 fF, and the near case, where the
-    # stepped neighbour lands within about 1 MHz of the victim. The two runs share no state, so
-    # they run side by side. The step back to 0 fF is left out, because each 100-cycle window of
-    # two rows costs about 5 CPU-minutes.
-    labels = ("25ff", "25ff_again", "50ff")
-    step, near = env.simulate_together([("step", *deck(codes, [25, 25, 50], CYCLES, WINDOW)),
-                                        ("near", *deck([codes[0], near_code], [25, 50], CYCLES, WINDOW))])
-    victim = [step[f"victim{index}_mhz"] for index in range(len(labels))]
-    for index, label in enumerate(labels):
-        print(f"victim_mhz_{label} = {victim[index]:.4f}")
-        print(f"neighbour_mhz_{label} = {step[f'neighbour{index}_mhz']:.4f}")
-    floor = abs(victim[1] - victim[0]) * 1e3
-    shift = abs(victim[2] - victim[0]) * 1e3
+    # One transient a case, each from its own supply ramp, side by side. Every shift is taken
+    # against the 25 fF window just before the step in the same transient, so that the bias
+    # settling after the ramp does not enter it.
+    runs = []
+    for case, neighbour_ff in CASES:
+        pair = [codes[0], near_code] if case == "near" else codes
+        runs.append((case, *deck(pair, list(neighbour_ff), CYCLES, WINDOW)))
+    results = dict(zip((case for case, _ in CASES), env.simulate_together(runs)))
+
+    shifts = {}
+    for case, neighbour_ff in CASES:
+        found = results[case]
+        labels = [f"{case}_{neighbour_ff[0]}ff", f"{case}_{neighbour_ff[1]}ff"]
+        if neighbour_ff[0] == neighbour_ff[1]:
+            labels[1] += "_again"
+        for index, label in enumerate(labels):
+            print(f"victim_mhz_{label} = {found[f'victim{index}_mhz']:.4f}")
+            print(f"neighbour_mhz_{label} = {found[f'neighbour{index}_mhz']:.4f}")
+        shifts[case] = abs(found["victim1_mhz"] - found["victim0_mhz"]) * 1e3
+
+    near = results["near"]
     print(f"near_gap_mhz = {abs(near['neighbour1_mhz'] - near['victim1_mhz']):.4f}")
-    print(f"near_shift_khz = {abs(near['victim1_mhz'] - near['victim0_mhz']) * 1e3:.2f}")
+    print(f"near_shift_khz = {shifts['near']:.2f}")
+    print(f"shift_up_khz = {shifts['up']:.2f}")
+    print(f"shift_down_khz = {shifts['down']:.2f}")
 
     print(f"transients = {env.runs}")
-    print(f"floor_khz = {floor:.2f}")
-    print(f"shift_khz = {shift:.2f}")
+    print(f"floor_khz = {shifts['floor']:.2f}")
+    print(f"shift_khz = {max(shifts['up'], shifts['down']):.2f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* mismatch: two pixels on one row bias, no sensed capacitance
+* mismatch: two pixels on one row bias, no sensed capacitance, one ring enabled at a time
 
 .include spice/bias.spice
 .include spice/pixel.spice
@@ -47,16 +47,23 @@ Rm3 m3s mix3 1k
 Vm4 m4s 0 {vdd*mix4}
 Rm4 m4s mix4 1k
 
-* enable on, tap deselected
-Ven ens 0 {vdd}
-Ren ens en 1k
+* A enabled first, then B alone in a second transient of the same sample
+.param ena=1 enb=0
+Vena enas 0 {vdd*ena}
+Rena enas en_a 1k
+Venb enbs 0 {vdd*enb}
+Renb enbs en_b 1k
+
+* tap deselected
 Vsel sels 0 0
 Rsel sels sel 1k
 
 * row with two pixels
 Xbias vref ibias mix0 mix1 mix2 mix3 mix4 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 vp vn vdd vss bias
-XpixelA en sel vp vn plate_a col tap ibias vdd vss pixel
-XpixelB en sel vp vn plate_b col tap ibias vdd vss pixel
+XpixelA en_a sel vp vn plate_a col tap ibias vdd vss pixel
+XpixelB en_b sel vp vn plate_b col tap ibias vdd vss pixel
+XwiresA plate_a vss pixel_wires
+XwiresB plate_b vss pixel_wires
 Xtia col out ibias vdd vss tia
 cw_col col vss 1p
 cw_tap tap vss 40f
@@ -76,20 +83,32 @@ Cplates plate_a plate_b 0.76f
 .control
 set num_threads=1
 save xpixela.ring_out xpixelb.ring_out vdd
-tran 200p 0.75u uic
 
-* twenty periods of each pixel in the same window
+* Two rings within a MHz of each other on one row's lines pull each other through the plate
+* and the saline, so each ring runs with the other one stopped. A run keeps its mismatch draw
+* across alterparam and reset.
+
+* pixel A alone, twenty periods after 0.5 us
+tran 200p 0.75u uic
 let rel_a = v(xpixela.ring_out) - 0.5*v(vdd)
-let rel_b = v(xpixelb.ring_out) - 0.5*v(vdd)
 meas tran ta1 when rel_a=0 rise=1 td=0.5u > /dev/null
 meas tran ta2 when rel_a=0 rise=21 td=0.5u > /dev/null
+let fa_mhz = 20/(ta2-ta1)/1e6
+echo "fa_mhz = $&fa_mhz"
+set fa = $&fa_mhz
+
+* pixel B alone
+alterparam ena=0
+alterparam enb=1
+reset
+tran 200p 0.75u uic
+let rel_b = v(xpixelb.ring_out) - 0.5*v(vdd)
 meas tran tb1 when rel_b=0 rise=1 td=0.5u > /dev/null
 meas tran tb2 when rel_b=0 rise=21 td=0.5u > /dev/null
-let fa_mhz = 20/(ta2-ta1)/1e6
 let fb_mhz = 20/(tb2-tb1)/1e6
-let f0_dev_pct = 100*(fa_mhz-fb_mhz)/(0.5*(fa_mhz+fb_mhz))/sqrt(2)
-echo "fa_mhz = $&fa_mhz"
 echo "fb_mhz = $&fb_mhz"
+
+let f0_dev_pct = 100*($fa - fb_mhz)/(0.5*($fa + fb_mhz))/sqrt(2)
 echo "f0_dev_pct = $&f0_dev_pct"
 .endc
 

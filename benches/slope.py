@@ -21,9 +21,10 @@ WINDOW = 0.2e-6
 SKIP = 30e-9
 RUNS_A_POINT = 3
 
-# Starting estimate of f = k code vref / (C0 + C), from the plan's frequency budget
+# Starting estimate of f = k code vref / (C0 + C), from the tuning bench at tt (176 MHz at code
+# 127 and 25 fF) and the ring study's relative slope at 0 fF
 C0_FF = 125.0
-K_START = 220e6 * (C0_FF + 25) / (127 * 0.20)
+K_START = 176e6 * (C0_FF + 25) / (127 * 0.20)
 
 
 def deck(code, vref, windows_ff, coarse=False):

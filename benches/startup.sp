@@ -48,15 +48,21 @@ Rm3 m3s mix3 1k
 Vm4 m4s 0 {vdd*mix4}
 Rm4 m4s mix4 1k
 
-* enable on, tap deselected
-Ven ens 0 {vdd}
+* Enable high through the ramp. The reference run holds it low until 1.5 us instead, so the
+* stopped ring settles with one edge pending, and enabling it sends exactly that edge round
+* the ring, which starts the fundamental mode.
+.param held=0
+Ven ens 0 pwl(0 {vdd*(1-held)} 1.5u {vdd*(1-held)} 1.501u {vdd})
 Ren ens en 1k
+
+* tap deselected
 Vsel sels 0 0
 Rsel sels sel 1k
 
 * row
 Xbias vref ibias mix0 mix1 mix2 mix3 mix4 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 vp vn vdd vss bias
 Xpixel en sel vp vn plate col tap ibias vdd vss pixel
+Xwires plate vss pixel_wires
 Xtia col out ibias vdd vss tia
 cw_col col vss 1p
 cw_tap tap vss 40f
@@ -92,8 +98,36 @@ while ta < tf1
 end
 
 let final_mhz = 1e-6/tfinal
-let settle_us = settle*1e6
-echo "final_mhz = $&final_mhz"
+set final = $&final_mhz
+set settle = $&settle
+
+* reference at the same code, started in the fundamental mode
+alterparam held=1
+reset
+tran 200p 3u uic
+let rel = v(xpixel.ring_out) - 0.5*v(vdd)
+meas tran tr0 when rel=0 rise=1 td=1.2u > /dev/null
+let reference_start_us = tr0*1e6
+meas tran tr1 when rel=0 rise=1 td=2.05u > /dev/null
+meas tran tr2 when rel=0 rise=41 td=2.05u > /dev/null
+let fundamental_mhz = 40/(tr2-tr1)/1e6
+
+* A final frequency more than 10% off the fundamental is a wrong mode or a ring that never
+* settled, so settle_us then takes the whole 3 us record. So does a reference ring that ran
+* before its enable, because its mode would then be no better known than the first one's.
+let mode_error_pct = 100*($final - fundamental_mhz)/fundamental_mhz
+let settle_us = $settle * 1e6
+if abs(mode_error_pct) > 10
+  let settle_us = 3
+end
+if reference_start_us < 1.5
+  let settle_us = 3
+end
+
+echo "final_mhz = $final"
+echo "fundamental_mhz = $&fundamental_mhz"
+echo "mode_error_pct = $&mode_error_pct"
+echo "reference_start_us = $&reference_start_us"
 echo "settle_us = $&settle_us"
 .endc
 

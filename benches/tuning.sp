@@ -57,6 +57,7 @@ Rsel sels sel 1k
 * row
 Xbias vref ibias mix0 mix1 mix2 mix3 mix4 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 vp vn vdd vss bias
 Xpixel en sel vp vn plate col tap ibias vdd vss pixel
+Xwires plate vss pixel_wires
 Xtia col out ibias vdd vss tia
 cw_col col vss 1p
 cw_tap tap vss 40f
@@ -71,8 +72,8 @@ Rsol d 0 7.75k
 set num_threads=1
 save xpixel.ring_out vdd
 
-* code 1, about 2 MHz: three periods once the row has settled
-tran 1n 4.6u uic
+* code 1, 0.16 uA, 1 to 10 MHz over the corners: three periods once the row has settled
+tran 1n 8u uic
 let rel = v(xpixel.ring_out) - 0.5*v(vdd)
 meas tran tl1 when rel=0 rise=1 td=2u > /dev/null
 meas tran tl2 when rel=0 rise=4 td=2u > /dev/null

@@ -164,6 +164,7 @@ def row(index, ratio, mix=MIX_NOM, enable=1, select=0):
     ratio_pins = " ".join(f"ratio{index}_{bit}" for bit in range(RATIO_BITS))
     lines.append(f"xbias{index} vref ibias {mix_pins} {ratio_pins} vp{index} vn{index} vdd 0 bias")
     lines.append(f"xpixel{index} en{index}_0 sel{index}_0 vp{index} vn{index} electrode{index} col tap ibias vdd 0 pixel")
+    lines.append(f"xwires{index} electrode{index} 0 pixel_wires")
     return lines
 
 

@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Least |df/dC| of the drawn pixel alone from 0 to 50 fF, its row current set for 100 MHz at each point."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import wicapring.bench as bench  # noqa: E402
+from wicapring.bench import Environment, SimulationError, electrodes, frequency_measure, pins, supply  # noqa: E402
+
+TARGET_MHZ = 100.0
+TOLERANCE = 0.003
+POINTS_FF = (0, 10, 20, 30, 40, 50)
+STEP_FF = 2.5
+RAMP = 0.1e-6
+SETTLE = 0.5e-6
+WINDOW = 0.2e-6
+SKIP = 30e-9
+RUNS_A_POINT = 3
+
+# Starting estimate of f = k I / (C0 + C), from the ring's tuning run (206.6 MHz at 39.7 uA and 25 fF)
+C0_FF = 125.0
+K_START = 206.6e6 * (C0_FF + 25) / 39.7e-6
+CURRENT_RANGE = (2e-6, 80e-6)
+
+# signoff's netlist holds the extracted pixel on its own, so the project's upper levels stay out
+bench.LEVELS = ()
+
+
+def row_diodes():
+    """Diodes of the same sizes as the ring's starving devices, from the schematic."""
+    text = (bench.ROOT / "spice/ring.spice").read_text().lower()
+    lines = []
+    for kind, node, model in (("p", "vp", "sg13_lv_pmos"), ("n", "vn", "sg13_lv_nmos")):
+        match = re.search(rf"^x{kind}\d*s\s+\S+\s+\S+\s+\S+\s+\S+\s+{model}\s+(.*)$", text, re.M)
+        if not match:
+            raise SimulationError(f"no starving {model} in spice/ring.spice")
+        ground = "vdd vdd" if kind == "p" else "0 0"
+        lines.append(f"xd{kind} {node} {node} {ground} {model} {match[1]}")
+    return lines
+
+
+def deck(current, windows_ff, coarse=False):
+    """One transient: the sensed capacitance steps between windows while the row current stays put."""
+    expression = f"{windows_ff[0] * 1e-15:.6g}"
+    for index in range(1, len(windows_ff)):
+        change = (windows_ff[index] - windows_ff[index - 1]) * 1e-15
+        expression += f" + {change:.6g}*(time > {SETTLE + index * WINDOW:.6g} ? 1 : 0)"
+    stop = SETTLE + len(windows_ff) * WINDOW
+    lines = supply(RAMP) + pins("en", 1, 1) + pins("sel", 0, 1) + row_diodes()
+    lines += [f"irow_p vp 0 {current:.6g}", f"irow_n vdd vn {current:.6g}",
+              "xpixel en_0 sel_0 vp vn electrode col tap ibias vdd 0 pixel",
+              "ccol col 0 1p", "rcol col col_fixed 100", "vcol col_fixed 0 0.55", "ctap tap 0 40f"]
+    lines += electrodes(["electrode"], [f"'{expression}'"])
+    lines += [".control", "save v(xpixel.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
+    lines += [f"tran 100p {stop:.6g} 0 100p",
+              f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]
+    return lines
+
+
+def measure(env, name, current, windows_ff, predicted_mhz, coarse=False):
+    """Frequencies in MHz of each window, each over as many periods as surely fit."""
+    periods = max(10, int(0.7 * predicted_mhz * 1e6 * (WINDOW - SKIP)))
+    if coarse:
+        # a few periods only, so a first guess far from the target still measures
+        periods = 4
+    lines = deck(current, windows_ff, coarse)
+    names = []
+    for index in range(len(windows_ff)):
+        names.append(f"window{index}")
+        lines += frequency_measure(names[-1], "xpixel.ring_out", SETTLE + index * WINDOW + SKIP, periods)
+    lines += [".endc"]
+    found = env.simulate(name, "\n".join(lines), [f"{label}_mhz" for label in names])
+    return [found[f"{label}_mhz"] for label in names]
+
+
+def main():
+    env = Environment()
+    slopes = {}
+    current = TARGET_MHZ * 1e6 * C0_FF / K_START
+    for point in POINTS_FF:
+        windows = [point] + [point + STEP_FF] * (point < POINTS_FF[-1]) + [point - STEP_FF] * (point > POINTS_FF[0])
+
+        # coarse runs of the centre alone trim the current in proportion, then one full run measures
+        for attempt in range(RUNS_A_POINT):
+            found = measure(env, f"point{point}_run{attempt}", current, [point], TARGET_MHZ, coarse=True)
+            if abs(found[0] / TARGET_MHZ - 1) <= TOLERANCE:
+                break
+            current = min(max(current * TARGET_MHZ / found[0], CURRENT_RANGE[0]), CURRENT_RANGE[1])
+        found = measure(env, f"point{point}_full", current, windows, TARGET_MHZ)
+        if abs(found[0] / TARGET_MHZ - 1) > 2 * TOLERANCE:
+            raise SimulationError(f"{point} fF: {found[0]:.3f} MHz, not within {2 * TOLERANCE:.1%} of {TARGET_MHZ} MHz")
+        centre = found[0]
+        if point == POINTS_FF[0]:
+            slope = (centre - found[1]) / STEP_FF
+        elif point == POINTS_FF[-1]:
+            slope = (found[1] - centre) / STEP_FF
+        else:
+            slope = (found[2] - found[1]) / (2 * STEP_FF)
+        slopes[point] = slope * 1e3
+        print(f"f_mhz_c{point} = {centre:.4f}")
+        print(f"current_ua_c{point} = {current * 1e6:.3f}")
+        print(f"slope_khz_per_ff_c{point} = {slopes[point]:.2f}")
+        current *= TARGET_MHZ / centre
+    print(f"transients = {env.runs}")
+    print(f"min_slope_khz_per_ff = {min(abs(value) for value in slopes.values()):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit(f"pixel_slope: {error}")

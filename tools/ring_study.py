@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Ring topology study: each candidate ring alone on an ideal row current, at the three corners.
+
+For each candidate it prints the slope at 0 and 50 fF with the current set for 100 MHz at that
+point, the electrode's swing, where a 110 MHz ring at 25 fF lands when stepped to 50 fF, and
+the TC at constant current at nine process and supply points (current set for 80 MHz at 27 C
+and 1.20 V at each process corner, then held)."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CORNERS = {"tt": ("tt", 1.20, 27), "ss_cold": ("ss", 1.08, -20), "ff_hot": ("ff", 1.32, 85)}
+SUPPLIES = (1.08, 1.20, 1.32)
+TEMPS = (-20, 27, 85)
+PLATE_FF = 18
+PERIODS = 16
+SETTLE = 0.15e-6
+TRIMS = 3
+
+# single-threshold stage: starving PMOS at I, trip NMOS onto a starving NMOS of k I
+# sensed stage with reset: detector at I, inverter, NMOS reset of the electrode to vss
+CANDIDATES = {
+    "single_threshold": dict(sensed="threshold", k=2, load_ff=6, trip=(1.0, 1.0)),
+    "reset_6ff": dict(sensed="reset", k=4, load_ff=6, trip=(0.5, 0.5)),
+    "reset_4ff": dict(sensed="reset", k=4, load_ff=4, trip=(0.5, 0.5)),
+}
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def mos(name, drain, gate, source, bulk, kind, width, length, copies=1):
+    area, perimeter = width * 0.29, 2 * width + 0.58
+    return (f"X{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width}u l={length}u ng=1 m={copies} "
+            f"as={area:.3g}p ad={area:.3g}p ps={perimeter:.3g}u pd={perimeter:.3g}u")
+
+
+def ring(candidate):
+    nodes = ["x1", "electrode", "x3", "x4", "x5"]
+    trip_w, trip_l = candidate["trip"]
+    lines = []
+    for stage, node in enumerate(nodes):
+        before = nodes[stage - 1]
+        lines.append(mos(f"PS{stage}", node, "vp", "vdd", "vdd", "pmos", 8, 1))
+        if node == "electrode" and candidate["sensed"] == "reset":
+            lines += [mos("PD", "detect", "vp", "vdd", "vdd", "pmos", 8, 1),
+                      mos("ND", "detect", before, "vss", "vss", "nmos", trip_w, trip_l),
+                      mos("PI", "reset", "detect", "vdd", "vdd", "pmos", 1, 0.13),
+                      mos("NI", "reset", "detect", "vss", "vss", "nmos", 0.5, 0.13),
+                      mos("NR", node, "reset", "vss", "vss", "nmos", 1, 0.13)]
+        else:
+            lines += [mos(f"NW{stage}", node, before, f"n{stage}", "vss", "nmos", trip_w, trip_l),
+                      mos(f"NS{stage}", f"n{stage}", "vn", "vss", "vss", "nmos", 4, 1, candidate["k"])]
+        if node != "electrode":
+            lines.append(f"C{stage} {node} vss {candidate['load_ff']}f")
+    lines.append(f"Cplate electrode vss {PLATE_FF}f")
+    lines += [mos("BN1", "b1", "x4", "vss", "vss", "nmos", 0.3, 0.26), mos("BP1", "b1", "x4", "vdd", "vdd", "pmos", 0.6, 0.26),
+              mos("BN2", "out", "b1", "vss", "vss", "nmos", 1, 0.13), mos("BP2", "out", "b1", "vdd", "vdd", "pmos", 2, 0.13),
+              "Cout out vss 10f"]
+    return lines
+
+
+def deck(candidate, process, vdd, temp, current, sensed_ff, expected):
+    stop = SETTLE + 2.2 * PERIODS / expected
+    lines = ["* ring study", f".lib cornerMOSlv.lib mos_{process}"] + ring(candidate)
+
+    # row diodes on an ideal current, supply through 1 Ohm and 1 nH, the electrode model
+    lines += [f"Iip vp 0 pwl(0 0 50n {current:.6g})", mos("DP", "vp", "vp", "vdd", "vdd", "pmos", 8, 1),
+              f"Iin vdd vn pwl(0 0 50n {current:.6g})", mos("DN", "vn", "vn", "vss", "vss", "nmos", 4, 1),
+              "Cvp vp vdd 1p", "Cvn vn 0 1p",
+              f"Vs supply 0 pwl(0 0 50n {vdd})", "Rs supply supply_l 1", "Ls supply_l vdd 1n", "Vss vss 0 0",
+              "Cd vdd 0 400f",
+              f"Csen electrode surface {sensed_ff}f", "Cdl surface layer 160p", "Rct surface layer 1g",
+              "Rspread layer 0 7.75k"]
+    lines += [".control", "set num_threads=1", f"option temp={temp} reltol=1e-4 method=gear",
+              "save out electrode vdd", f"tran 20p {stop:.4g} 0 20p",
+              f"meas tran t1 when v(out)={vdd / 2} rise=1 td={SETTLE}",
+              f"meas tran t2 when v(out)={vdd / 2} rise={PERIODS + 1} td={SETTLE}",
+              f"let f = {PERIODS}/(t2-t1)",
+              f"meas tran low min v(electrode) from={SETTLE}",
+              f"meas tran high max v(electrode) from={SETTLE}",
+              'echo "RESULT $&f $&low $&high"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(candidate, corner, vdd, temp, current, sensed_ff, expected=100e6):
+    """Frequency and electrode swing; a window sized for the expected frequency, then a longer one."""
+    init = (PDK / "libs.tech/ngspice/.spiceinit").read_text()
+    init = init.replace("$PDK_ROOT/$PDK", str(PDK)).replace("$PDK_ROOT/ihp-sg13g2", str(PDK))
+    for guess in (expected, expected / 3):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / ".spiceinit").write_text(init)
+            (Path(folder) / "study.sp").write_text(deck(candidate, corner, vdd, temp, current, sensed_ff, guess))
+            result = subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder, capture_output=True, text=True)
+        match = re.search(r"RESULT (\S+) (\S+) (\S+)", result.stdout)
+        if match:
+            return tuple(float(value) for value in match.groups())
+    raise StudyError(f"no frequency at {corner}, {vdd} V, {temp} C, {current * 1e6:.3g} uA, {sensed_ff} fF")
+
+
+def trim(candidate, corner, vdd, temp, target, sensed_ff, current):
+    """Row current for a target frequency, by proportion; the frequency returned is measured at it."""
+    for _ in range(TRIMS):
+        frequency = simulate(candidate, corner, vdd, temp, current, sensed_ff, target)[0]
+        if abs(frequency / target - 1) < 0.003:
+            return current, frequency
+        current *= (target / frequency) ** 1.1
+    return current, simulate(candidate, corner, vdd, temp, current, sensed_ff, target)[0]
+
+
+def slope_and_landing(name, corner):
+    candidate = CANDIDATES[name]
+    process, vdd, temp = CORNERS[corner]
+    figures, current = {}, 12e-6
+    for point, neighbour in ((50, 47.5), (0, 2.5)):
+        current, centre = trim(candidate, process, vdd, temp, 100e6, point, current)
+        other, low, high = simulate(candidate, process, vdd, temp, current, neighbour)
+        figures[f"slope_khz_per_ff_c{point}"] = abs(other - centre) / 2.5 / 1e3
+        figures[f"current_ua_c{point}"] = current * 1e6
+        figures[f"electrode_low_v_c{point}"], figures[f"electrode_high_v_c{point}"] = low, high
+    current, _ = trim(candidate, process, vdd, temp, 110e6, 25, current * 1.4)
+    figures["landing_mhz"] = simulate(candidate, process, vdd, temp, current, 50, 90e6)[0] / 1e6
+    return name, corner, figures
+
+
+def temperature_coefficients(name, process):
+    candidate = CANDIDATES[name]
+    current, _ = trim(candidate, process, 1.20, 27, 80e6, 25, 8e-6)
+    figures = {"current_ua_80mhz": current * 1e6}
+    for vdd in SUPPLIES:
+        low, middle, high = (simulate(candidate, process, vdd, temp, current, 25, 70e6)[0] for temp in TEMPS)
+        figures[f"tc_ppm_{process}_{vdd:.2f}v".replace(".", "p")] = (high - low) / (TEMPS[2] - TEMPS[0]) / middle * 1e6
+    return name, process, figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--candidates", nargs="*", default=list(CANDIDATES))
+    arguments = parser.parse_args()
+
+    with concurrent.futures.ProcessPoolExecutor(arguments.jobs) as pool:
+        jobs = [pool.submit(slope_and_landing, name, corner) for name in arguments.candidates for corner in CORNERS]
+        jobs += [pool.submit(temperature_coefficients, name, CORNERS[corner][0])
+                 for name in arguments.candidates for corner in CORNERS]
+        results = [job.result() for job in jobs]
+
+    for name in arguments.candidates:
+        print(f"# {name}: {CANDIDATES[name]}")
+        coefficients = []
+        for owner, place, figures in results:
+            if owner != name:
+                continue
+            for key, value in figures.items():
+                label = key if key.startswith("tc_") or key.startswith("current_ua_80") else f"{key}_{place}"
+                if key.startswith("current_ua_80"):
+                    label = f"{key}_{place}"
+                print(f"{name}_{label} = {value:.4g}")
+                if key.startswith("tc_"):
+                    coefficients.append(value)
+        print(f"{name}_tc_band_ppm = {max(coefficients) - min(coefficients):.4g}")
+        slopes = [value for owner, place, figures in results if owner == name
+                  for key, value in figures.items() if key.startswith("slope_")]
+        landings = [figures["landing_mhz"] for owner, place, figures in results if owner == name and "landing_mhz" in figures]
+        print(f"{name}_least_slope_khz_per_ff = {min(slopes):.4g}")
+        print(f"{name}_lowest_landing_mhz = {min(landings):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except StudyError as error:
+        sys.exit(f"ring_study: {error}")

@@ -94,8 +94,8 @@ and a Python environment with pinned numpy and pytest, builds the sizing tables,
 `make test check`.
 
 Other targets: `make tables` writes gm/ID and starved-stage delay tables to `build/tables/`,
-`make bench BENCH=tia CORNER=ss_cold` runs one bench at one corner, and `make recorded` repeats
-the runs kept outside CI (below).
+`make bench BENCH=tia CORNER=ss_cold` runs one bench at one corner, `make recorded` repeats
+the runs kept outside CI (below), and `make crossings` runs the block benches at the crossings.
 
 ## Blocks
 
@@ -164,6 +164,14 @@ These runs are kept outside CI and repeated with `make recorded`. Their figures 
 
 The ring sweep ran with mix code 16, before `MIX_NOM` was chosen. At -20 C this changes the row
 current by about 3%, which does not bear on the shape of the sweep.
+
+The crossings of the specification's ranges are corners of `runs/extra.toml`: ss and ff at
+1.08 V and 85 C (`ss_hot_low`, `ff_hot_low`), ss with res bcs at -20 C (`ss_cold_resbcs`) and ff
+with res wcs at 85 C (`ff_hot_reswcs`). `make crossings` runs the shortest bench of each block
+(bias_loop, tia, tuning, startup and channel, the same decks as in CI) once at each of them, and
+writes every figure to `runs/crossings.txt`. A subset runs with, for example,
+`make crossings CROSSINGS=ss_hot_low CROSSING_BENCHES="bias_loop tia"`, and the file holds only
+that subset until the revised ring is in.
 
 ## Substitutions and open items
 

@@ -107,3 +107,27 @@ reltol = 1e-4.
 rows at tt took more than 30 minutes of wall time on a loaded machine, and the bench's own
 30-minute limit on each ngspice ended it, so the row could not be judged there. The limit inside
 the bench is gone, and the bench's `minutes` in the sign-off configuration bounds the run.
+
+**Mismatch read low.** The two pixels of the mismatch bench ran at the same time on one row's
+lines, with the plate coupling and the shared saline between them, so rings a few hundred kHz
+apart pulled each other (in a rerun at tt, 17 of 30 pairs ran within 60 kHz) and f0_sigma read
+low. Each ring now runs alone, with the other one disabled, in two transients of the same sample.
+A scratch run that measured the same ring in both transients gave the same frequency within 2e-7,
+so a sample keeps its mismatch draw across the reset.
+
+**Start-up passed a harmonic mode.** The startup bench compared the ring only with its own final
+frequency, so a ring that settled at three times its fundamental passed. A second transient at
+the same code holds `en` low until 1.5 us, and the release sends a single edge round the stopped
+ring, which starts the fundamental mode. A final frequency more than 10% away from that one sets
+settle_us to the whole 3 us record, and `mode_error_pct` gives the reason.
+
+**Channel measures sized for 50 MHz.** The channel bench measured each ring over 100 periods of
+the 2 us record, so a row below 50 MHz voided the run although the channel worked. The count now
+follows from each ring's first ten periods, with 10% to spare, and ten periods fit down to about
+6 MHz.
+
+**Crosstalk shift mixed with settling.** The crosstalk bench took the step against the first
+window after the ramp of one long transient, so the row's settling entered the shift, and the
+step down to 0 fF was left out for time. Each case (floor, step up, step down, near) now runs
+in its own transient from its own ramp, the shift is taken against the 25 fF window just before
+the step, and the four run side by side.
