@@ -6,7 +6,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all tables test bench gds pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study clean
+.PHONY: all tables test bench gds pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study counter-clock clean
 
 all: tables test check
 
@@ -43,7 +43,7 @@ ci:
 	bash .ci/run
 
 # runs kept outside CI; each keeps the figures of its run logs in runs/NAME.txt
-recorded: ring-sweep ring-drift startup-slow rbank-tc
+recorded: ring-sweep ring-drift startup-slow rbank-tc counter-clock
 
 # ring topology study, each candidate alone on an ideal row current; about 30 CPU-minutes a candidate
 ring-study:
@@ -59,7 +59,21 @@ endef
 
 ring-sweep:
 	rm -f runs/ring_sweep.txt
+	$(call record,ring_sweep,tt)
 	$(call record,ring_sweep,ss_cold)
+	$(call record,ring_sweep,ff_hot)
+
+# the ring's highest frequency for the self-test counter, at 1.08 V: ss_cold, tt and the ff 85 C crossing
+counter-clock:
+	rm -f runs/counter_clock.txt
+	set -e; for corner in ss_cold ff_hot_low; do \
+	  signoff sim $(EXTRA) ring_max --corner $$corner; \
+	  { echo "# signoff sim $(EXTRA) ring_max --corner $$corner, schematic"; \
+	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/extra.sim.ring_max/spec/ring_max/$$corner/run.log; } >> runs/counter_clock.txt; \
+	done
+	signoff sim $(EXTRA) ring_max --corner tt --at vdd=1.08
+	{ echo "# signoff sim $(EXTRA) ring_max --corner tt --at vdd=1.08, schematic"; \
+	  grep -hE '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/extra.sim.ring_max/spec/ring_max/tt*/run.log; } >> runs/counter_clock.txt
 
 ring-drift:
 	rm -f runs/ring_drift.txt

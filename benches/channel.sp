@@ -16,32 +16,32 @@ rvref vref_s vref 1k
 ibias_s 0 ibias 10u
 ribias ibias 0 10meg
 
-* static pins: en, sel low, MIX_NOM 10, ratio 33 and 61
+* static pins: en, sel low, MIX_NOM 6, ratio 25 and 50
 ren0 supply_s en0 1k
 rsel0 0 sel0 1k
 rmix0_0 0 mix0_0 1k
 rmix0_1 supply_s mix0_1 1k
-rmix0_2 0 mix0_2 1k
-rmix0_3 supply_s mix0_3 1k
+rmix0_2 supply_s mix0_2 1k
+rmix0_3 0 mix0_3 1k
 rmix0_4 0 mix0_4 1k
 rratio0_0 supply_s ratio0_0 1k
 rratio0_1 0 ratio0_1 1k
 rratio0_2 0 ratio0_2 1k
-rratio0_3 0 ratio0_3 1k
-rratio0_4 0 ratio0_4 1k
-rratio0_5 supply_s ratio0_5 1k
+rratio0_3 supply_s ratio0_3 1k
+rratio0_4 supply_s ratio0_4 1k
+rratio0_5 0 ratio0_5 1k
 rratio0_6 0 ratio0_6 1k
 ren1 supply_s en1 1k
 rsel1 0 sel1 1k
 rmix1_0 0 mix1_0 1k
 rmix1_1 supply_s mix1_1 1k
-rmix1_2 0 mix1_2 1k
-rmix1_3 supply_s mix1_3 1k
+rmix1_2 supply_s mix1_2 1k
+rmix1_3 0 mix1_3 1k
 rmix1_4 0 mix1_4 1k
-rratio1_0 supply_s ratio1_0 1k
-rratio1_1 0 ratio1_1 1k
-rratio1_2 supply_s ratio1_2 1k
-rratio1_3 supply_s ratio1_3 1k
+rratio1_0 0 ratio1_0 1k
+rratio1_1 supply_s ratio1_1 1k
+rratio1_2 0 ratio1_2 1k
+rratio1_3 0 ratio1_3 1k
 rratio1_4 supply_s ratio1_4 1k
 rratio1_5 supply_s ratio1_5 1k
 rratio1_6 0 ratio1_6 1k

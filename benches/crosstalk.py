@@ -10,7 +10,7 @@ from wicapring.bench import (Environment, SimulationError, column, electrodes, f
 
 VICTIM_MHZ = 90.0
 NEIGHBOUR_MHZ = 110.0
-FIRST_CODES = (55, 67)
+FIRST_CODES = (40, 50)
 TRIMS = 3
 RAMP = 0.1e-6
 SETTLE = 0.5e-6

@@ -4,8 +4,8 @@
 .include spice/pixel.spice
 .include spice/tia.spice
 
-.param bit0=1 bit1=0 bit2=1 bit3=1 bit4=0 bit5=1 bit6=0
-.param mix0=0 mix1=1 mix2=0 mix3=1 mix4=0
+.param bit0=1 bit1=0 bit2=1 bit3=0 bit4=0 bit5=1 bit6=0
+.param mix0=0 mix1=1 mix2=1 mix3=0 mix4=0
 
 * supply ramp
 Vsup vsup 0 pwl(0 0 0.2u {vdd})
@@ -19,7 +19,7 @@ Rref vrefs vref 1k
 Ibias 0 ibias 10u
 Rbias ibias 0 10meg
 
-* ratio code 45, about 100 MHz at tt without sensed capacitance
+* ratio code 37, about 100 MHz at tt without sensed capacitance
 Vr0 r0s 0 {vdd*bit0}
 Rr0 r0s ratio0 1k
 Vr1 r1s 0 {vdd*bit1}
@@ -35,7 +35,7 @@ Rr5 r5s ratio5 1k
 Vr6 r6s 0 {vdd*bit6}
 Rr6 r6s ratio6 1k
 
-* resistor mix, MIX_NOM 10
+* resistor mix, MIX_NOM 6
 Vm0 m0s 0 {vdd*mix0}
 Rm0 m0s mix0 1k
 Vm1 m1s 0 {vdd*mix1}

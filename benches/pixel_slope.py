@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Least |df/dC| of the drawn pixel alone from 0 to 50 fF, its row current set for 100 MHz at each point."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -19,9 +20,9 @@ WINDOW = 0.2e-6
 SKIP = 30e-9
 RUNS_A_POINT = 3
 
-# Starting estimate of f = k I / (C0 + C), from the ring's tuning run (206.6 MHz at 39.7 uA and 25 fF)
-C0_FF = 125.0
-K_START = 206.6e6 * (C0_FF + 25) / 39.7e-6
+# Starting estimate of f = k I / (C0 + C): the ring runs at 100 MHz on about 8 uA at 0 fF and 13 uA at 50 fF
+C0_FF = 80.0
+K_START = 100e6 * C0_FF / 8e-6
 CURRENT_RANGE = (2e-6, 80e-6)
 
 # signoff's netlist holds the extracted pixel on its own, so the project's upper levels stay out
@@ -79,15 +80,22 @@ def main():
     env = Environment()
     slopes = {}
     current = TARGET_MHZ * 1e6 * C0_FF / K_START
+    exponent = 1.0
     for point in POINTS_FF:
         windows = [point] + [point + STEP_FF] * (point < POINTS_FF[-1]) + [point - STEP_FF] * (point > POINTS_FF[0])
 
-        # coarse runs of the centre alone trim the current in proportion, then one full run measures
+        # Coarse runs of the centre alone trim the current, then one full run measures. The frequency
+        # rises more slowly than the current, so each step follows the exponent that the last two runs show.
+        previous = None
         for attempt in range(RUNS_A_POINT):
             found = measure(env, f"point{point}_run{attempt}", current, [point], TARGET_MHZ, coarse=True)
             if abs(found[0] / TARGET_MHZ - 1) <= TOLERANCE:
                 break
-            current = min(max(current * TARGET_MHZ / found[0], CURRENT_RANGE[0]), CURRENT_RANGE[1])
+            if previous and previous[0] != current and found[0] != previous[1]:
+                exponent = min(max(math.log(found[0] / previous[1]) / math.log(current / previous[0]), 0.3), 1.5)
+            previous = (current, found[0])
+            current *= (TARGET_MHZ / found[0]) ** (1 / exponent)
+            current = min(max(current, CURRENT_RANGE[0]), CURRENT_RANGE[1])
         found = measure(env, f"point{point}_full", current, windows, TARGET_MHZ)
         if abs(found[0] / TARGET_MHZ - 1) > 2 * TOLERANCE:
             raise SimulationError(f"{point} fF: {found[0]:.3f} MHz, not within {2 * TOLERANCE:.1%} of {TARGET_MHZ} MHz")
@@ -102,7 +110,7 @@ def main():
         print(f"f_mhz_c{point} = {centre:.4f}")
         print(f"current_ua_c{point} = {current * 1e6:.3f}")
         print(f"slope_khz_per_ff_c{point} = {slopes[point]:.2f}")
-        current *= TARGET_MHZ / centre
+        current *= (TARGET_MHZ / centre) ** (1 / exponent)
     print(f"transients = {env.runs}")
     print(f"min_slope_khz_per_ff = {min(abs(value) for value in slopes.values()):.2f}")
 

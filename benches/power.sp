@@ -11,19 +11,19 @@ rvref vref_s vref 1k
 ibias_s 0 ibias 10u
 ribias ibias 0 10meg
 
-* static pins: en and sel high, MIX_NOM 10, ratio 56
+* static pins: en and sel high, MIX_NOM 6, ratio 45
 ren supply_s en 1k
 rsel supply_s sel 1k
 rmix0 0 mix0 1k
 rmix1 supply_s mix1 1k
-rmix2 0 mix2 1k
-rmix3 supply_s mix3 1k
+rmix2 supply_s mix2 1k
+rmix3 0 mix3 1k
 rmix4 0 mix4 1k
-rratio0 0 ratio0 1k
+rratio0 supply_s ratio0 1k
 rratio1 0 ratio1 1k
-rratio2 0 ratio2 1k
+rratio2 supply_s ratio2 1k
 rratio3 supply_s ratio3 1k
-rratio4 supply_s ratio4 1k
+rratio4 0 ratio4 1k
 rratio5 supply_s ratio5 1k
 rratio6 0 ratio6 1k
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Least |df/dC| from 0 to 50 fF, with the bias set for 100 MHz at each point."""
 
+import concurrent.futures
 import math
 import sys
 from pathlib import Path
@@ -21,10 +22,10 @@ WINDOW = 0.2e-6
 SKIP = 30e-9
 RUNS_A_POINT = 3
 
-# Starting estimate of f = k code vref / (C0 + C), from the tuning bench at tt (176 MHz at code
-# 127 and 25 fF) and the ring study's relative slope at 0 fF
+# Starting estimate of f = k code vref / (C0 + C): 80 MHz near code 36 at 25 fF at tt (drift
+# bench), and C0 from the ring study's relative slope at 0 fF
 C0_FF = 125.0
-K_START = 176e6 * (C0_FF + 25) / (127 * 0.20)
+K_START = 80e6 * (C0_FF + 25) / (36 * 0.20)
 
 
 def deck(code, vref, windows_ff, coarse=False):
@@ -80,47 +81,56 @@ def split(product):
     return code, min(max(product / code, VREF_RANGE[0]), VREF_RANGE[1])
 
 
+def point_slope(env, point):
+    """Bias for 100 MHz at one capacitance, then df/dC from the windows either side; each point on its own."""
+    windows = [point] + [point + STEP_FF] * (point < POINTS_FF[-1]) + [point - STEP_FF] * (point > POINTS_FF[0])
+
+    # coarse runs of the centre alone set the bias, then one full run measures
+    runs, alpha = [], 1.0
+    product = predict([], alpha, point)
+    for attempt in range(RUNS_A_POINT + 1):
+        code, vref = split(product)
+        final = attempt == RUNS_A_POINT
+        found = measure(env, f"point{point}_run{attempt}", code, vref, windows if final else [point],
+                        TARGET_MHZ, coarse=not final)
+        runs.append((point, code * vref, found[0]))
+        alpha = exponent(runs, alpha)
+        if final:
+            break
+        if abs(found[0] / TARGET_MHZ - 1) <= TOLERANCE:
+            product = code * vref
+            break
+        product = code * vref * (TARGET_MHZ / found[0]) ** (1 / alpha)
+    if attempt < RUNS_A_POINT:
+        found = measure(env, f"point{point}_full", code, vref, windows, found[0])
+    if abs(found[0] / TARGET_MHZ - 1) > 2 * TOLERANCE:
+        raise SimulationError(f"{point} fF: {found[0]:.3f} MHz, not within {2 * TOLERANCE:.1%} of {TARGET_MHZ} MHz")
+
+    centre = found[0]
+    if point == POINTS_FF[0]:
+        slope = (centre - found[1]) / STEP_FF
+    elif point == POINTS_FF[-1]:
+        slope = (found[1] - centre) / STEP_FF
+    else:
+        slope = (found[2] - found[1]) / (2 * STEP_FF)
+    return centre, code, vref, slope * 1e3
+
+
 def main():
     env = Environment()
-    runs, last, alpha = [], [], 1.0
-    slopes = {}
-    for point in POINTS_FF:
-        windows = [point] + [point + STEP_FF] * (point < POINTS_FF[-1]) + [point - STEP_FF] * (point > POINTS_FF[0])
+    env.start()
 
-        # coarse runs of the centre alone set the bias, then one full run measures
-        product = predict(last, alpha, point)
-        for attempt in range(RUNS_A_POINT + 1):
-            code, vref = split(product)
-            final = attempt == RUNS_A_POINT
-            found = measure(env, f"point{point}_run{attempt}", code, vref, windows if final else [point],
-                            TARGET_MHZ, coarse=not final)
-            runs.append((point, code * vref, found[0]))
-            alpha = exponent(runs, alpha)
-            if final:
-                break
-            if abs(found[0] / TARGET_MHZ - 1) <= TOLERANCE:
-                product = code * vref
-                break
-            product = code * vref * (TARGET_MHZ / found[0]) ** (1 / alpha)
-        if attempt < RUNS_A_POINT:
-            found = measure(env, f"point{point}_full", code, vref, windows, found[0])
-        if abs(found[0] / TARGET_MHZ - 1) > 2 * TOLERANCE:
-            raise SimulationError(f"{point} fF: {found[0]:.3f} MHz, not within {2 * TOLERANCE:.1%} of {TARGET_MHZ} MHz")
-        last = [(capacitance, code * vref, frequency) for capacitance, frequency in zip(windows, found)]
-        centre = found[0]
-        if point == POINTS_FF[0]:
-            slope = (centre - found[1]) / STEP_FF
-        elif point == POINTS_FF[-1]:
-            slope = (found[1] - centre) / STEP_FF
-        else:
-            slope = (found[2] - found[1]) / (2 * STEP_FF)
-        slopes[point] = slope * 1e3
+    # The points share nothing, so they run side by side; the longest one sets the wall time.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(POINTS_FF)) as pool:
+        results = list(pool.map(lambda point: point_slope(env, point), POINTS_FF))
+
+    for point, (centre, code, vref, slope) in zip(POINTS_FF, results):
         print(f"f_mhz_c{point} = {centre:.4f}")
         print(f"code_c{point} = {code}")
         print(f"vref_mv_c{point} = {vref * 1e3:.2f}")
-        print(f"slope_khz_per_ff_c{point} = {slopes[point]:.2f}")
+        print(f"slope_khz_per_ff_c{point} = {slope:.2f}")
     print(f"transients = {env.runs}")
-    print(f"min_slope_khz_per_ff = {min(abs(value) for value in slopes.values()):.2f}")
+    print(f"min_slope_khz_per_ff = {min(abs(result[3]) for result in results):.2f}")
 
 
 if __name__ == "__main__":

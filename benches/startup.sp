@@ -5,8 +5,8 @@
 .include spice/tia.spice
 
 .param csen=25f
-.param bit0=1 bit1=1 bit2=1 bit3=0 bit4=1 bit5=1 bit6=0
-.param mix0=0 mix1=1 mix2=0 mix3=1 mix4=0
+.param bit0=1 bit1=0 bit2=1 bit3=1 bit4=0 bit5=1 bit6=0
+.param mix0=0 mix1=1 mix2=1 mix3=0 mix4=0
 
 * supply ramp
 Vsup vsup 0 pwl(0 0 1u {vdd})
@@ -20,7 +20,7 @@ Rref vrefs vref 1k
 Ibias 0 ibias 10u
 Rbias ibias 0 10meg
 
-* ratio code 55, about 100 MHz at tt
+* ratio code 45, about 100 MHz at tt
 Vr0 r0s 0 {vdd*bit0}
 Rr0 r0s ratio0 1k
 Vr1 r1s 0 {vdd*bit1}
@@ -36,7 +36,7 @@ Rr5 r5s ratio5 1k
 Vr6 r6s 0 {vdd*bit6}
 Rr6 r6s ratio6 1k
 
-* resistor mix, MIX_NOM 10
+* resistor mix, MIX_NOM 6
 Vm0 m0s 0 {vdd*mix0}
 Rm0 m0s mix0 1k
 Vm1 m1s 0 {vdd*mix1}

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of the channel was reviewed before any design work by reviewers who had no part in it,
-working concrete cases through it. A second review of the plan added four cases (S1 to S4). This
-table keeps each failing case, its severity, what was changed, and the bench or run that covers it
+working concrete cases through it. A second review of the plan added four cases (S1 to S4), and
+the review of the first channel and of the revised ring's plan added R12 to R23. This table keeps each failing case, its severity, what was changed, and the bench or run that covers it
 now. "Not built yet" names the part that will cover it, and that part stands in
 ``signoff/pending``.
 
@@ -126,3 +126,89 @@ now. "Not built yet" names the part that will cover it, and that part stands in
        timeout for both synchronisers at the prescaled rate. Its bench must measure a dead row
        straight after a good one.
      - Not built yet: the edge counter and its bench
+   * - R12
+     - The first ring's TC at constant current was +494 ppm/K at 1.08 V and -213 ppm/K at 1.32 V,
+       because each stage handed over at vdd less a PMOS threshold or at an NMOS threshold, so the
+       slow edges' trip distance moved with vdd while the thresholds' TC did not.
+     - serious
+     - Every slow edge starts from vss and ends where the next stage's trip NMOS (W/L 1, near the
+       NMOS zero-TC density) starts to carry I_D, so its trip distance does not depend on vdd. The
+       vp copy in the mirror bank is cascoded, because its own ratio's TC moved by 225 ppm/K
+       across the supply range.
+     - ``make ring-study`` (TC at constant current at nine points, ``runs/ring_study.txt``);
+       ``drift`` at three supplies at every corner
+   * - R13
+     - A sensed node with two slow edges pays the electrode's series-resistance loss twice and must
+       stay near s = 0.4 of the period to reach the rails, which held the first ring near 330 to
+       400 kHz/fF at 50 fF.
+     - serious
+     - The sensed stage resets the electrode to vss through a buffered detector, so its one slow
+       edge starts from the rail on every cycle.
+     - ``slope`` at every corner; ``make ring-study``; ``make ring-sweep`` (f and electrode swing
+       against C_sen, 0 to 60 fF, three corners)
+   * - R14
+     - The plate over a TopMetal1 shield would carry about 29 fF plus about 6 fF to a guard, a
+       quarter of the slope.
+     - serious
+     - Only low metal under the plate, a grounded TopMetal2 guard, and the 18 fF budget carried on
+       the schematic's electrode.
+     - The extraction of the drawn pixel (``signoff run signoff/pixel.toml``); ``pixel_slope``
+   * - R15
+     - tuning_high read 138.4 MHz at ss_cold, because res wcs cut the row current at code 127.
+     - moderate
+     - The master has 48 units, so code 127 gives 127/48 of I_ref.
+     - ``tuning`` at every corner
+   * - R16
+     - The mismatch bench ran two rings on one row's lines, which pulled each other, so f0_sigma
+       read low.
+     - moderate
+     - Each ring runs alone, the other disabled, in two transients of the same sample.
+     - ``mismatch``
+   * - R17
+     - startup compared the ring only with its own final value, so a harmonic mode passed.
+     - moderate
+     - The final frequency must also lie within 10% of a reference run at the same code that is
+       started in the fundamental mode from a stopped ring.
+     - ``startup`` (``mode_error_pct``)
+   * - R18
+     - The crosstalk shift was taken against the first window, so settling mixed in, and the
+       neighbour stepped one way only.
+     - minor
+     - Each case runs in its own transient, the shift is taken against the window just before the
+       step, and the neighbour steps both ways.
+     - ``crosstalk`` (``shift_up_khz``, ``shift_down_khz``)
+   * - R19
+     - The drift budget did not close with either studied ring once the process shift of the
+       ring's TC under one mix code was counted.
+     - serious
+     - The ring's TC band is measured over all nine process and supply points before the ring is
+       chosen, and ``MIX_NOM`` is the minimax over the nine drift runs.
+     - ``make ring-study``; ``drift`` at nine points; ``doc/failures.md`` keeps each mix attempt
+   * - R20
+     - A more sensitive ring moves the stepped 110 MHz neighbour onto the 90 MHz victim, where the
+       shared saline locks the pair.
+     - serious
+     - The loads on the four other nodes are chosen so that the neighbour stepped from 25 to 50 fF
+       still lands at least 4 MHz above the victim at every corner.
+     - ``make ring-study`` (``landing_mhz``); ``crosstalk`` at every corner (neighbour frequencies
+       and the near case)
+   * - R21
+     - TopMetal2 is 3 um thick, so two plates at a 10 um gap couple by 0.44 fF through the sidewall
+       alone.
+     - moderate
+     - A grounded TopMetal2 guard in the gap. The two-pixel benches keep the kit's sidewall figure
+       of 0.76 fF, because Magic extracted no plate-to-plate capacitor across the guard.
+     - ``make plate-pair`` (``runs/plate_pair.txt``)
+   * - R22
+     - CI took 50 minutes before any layout, with one crosstalk transient of 30 CPU-minutes on the
+       critical path.
+     - moderate
+     - Crosstalk runs four independent transients side by side, and the slope points run side by
+       side.
+     - CI wall time, recorded in the README
+   * - R23
+     - The revised ring's highest frequency (code 127, 0 fF, 1.08 V) may pass the counter's
+       planned 300 MHz.
+     - moderate
+     - It is measured here for the counter to come.
+     - ``make counter-clock`` (``runs/counter_clock.txt``)

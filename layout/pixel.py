@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Pixel layout drawn from the schematic: kit PCells in bands, one channel of Metal3 tracks per band.
+"""Pixel layout drawn from the schematic: kit PCells in three bands with each ring stage in a column, and
+Metal3 tracks that run only as far as their pins.
 
 Run from the project's root: python3 layout/pixel.py [--pair]. The devices, their sizes and their nets
 come from spice/pixel.spice and the subcircuits that it instantiates, so a changed ring redraws as is."""
@@ -38,7 +39,7 @@ WIRE = 0.22
 PITCH = 0.44
 VIA = 0.19
 FIRST_X = 5.6
-GATE_OFFSET = 0.66
+GATE_OFFSET = 0.88
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
           "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
@@ -203,7 +204,6 @@ class Band:
         self.name, self.groups, self.flipped, self.down, self.gate = name, groups, flipped, set(down), gate
         self.drops = []  # (net, x, local y of the via, +1 into the band's channel or -1 into the one below)
         self.pins = defaultdict(list)  # device name -> x of its pins
-        self.tracks = {}
 
     def draw(self, cell_name, x0):
         drawing = Drawing(cell_name)
@@ -334,15 +334,30 @@ def mim_reach(device):
     return min(microns(device["w"]) - 1.04, shapes(cell, "tm1")[0][0])
 
 
-def mim_unit(drawing, device, x, y):
-    """A MIM with its top plate taken out on TopMetal1 to a Metal5 island beside it; returns the island."""
+def mim_unit(drawing, device, island_x, y, mirrored=False):
+    """A MIM with its top plate taken out on TopMetal1 to a Metal5 island beside it (left of the MIM when
+    mirrored); returns the island."""
     a, b = microns(device["w"]), microns(device["l"])
+    x = island_x + 1.21 if mirrored else island_x - a - 1.21
     drawing.place(pcell("cmim", {"w": device["w"], "l": device["l"]}), x, y)
-    island = (round(x + a + 1.21, 3), round(y + b / 2, 3))
-    drawing.box("tm1", x + mim_reach(device), island[1] - 0.82, island[0] + 0.82, island[1] + 0.82)
+    island = (round(island_x, 3), round(y + b / 2, 3))
+    if mirrored:
+        drawing.box("tm1", island[0] - 0.82, island[1] - 0.82, x + a - mim_reach(device), island[1] + 0.82)
+    else:
+        drawing.box("tm1", x + mim_reach(device), island[1] - 0.82, island[0] + 0.82, island[1] + 0.82)
     drawing.box("m5", island[0] - 0.31, island[1] - 0.31, island[0] + 0.31, island[1] + 0.31)
     drawing.square("topvia1", island[0], island[1], 0.42)
     return island
+
+
+def mim_extent(device, island_x, mirrored):
+    """Left and right ends of a MIM unit's TopMetal1, and of its bottom plate."""
+    a = microns(device["w"])
+    if mirrored:
+        x = island_x + 1.21
+        return (island_x - 0.82, x + a - mim_reach(device)), (x - 0.6, x + a + 0.6)
+    x = island_x - a - 1.21
+    return (x + mim_reach(device), island_x + 0.82), (x - 0.6, x + a + 0.6)
 
 
 def decoupling_unit(drawing, device, x, y):
@@ -395,23 +410,21 @@ def spread(positions, devices, fixed):
 
 
 def column_order(starving, small, rest, fixed):
-    """Order of the starving PMOS columns that keeps every net's pins, and the ring nodes' most of all,
-    within the fewest columns. The other PMOS sit left or right of the array by their home column."""
+    """Order of the starving PMOS columns that keeps every net's pins, and the ring nodes' most of all, close
+    together. The other PMOS sit left or right of the array, nearest their home column, and the NMOS
+    under their home column. Positions are estimates in um."""
     nodes = [device["d"] for device in starving]
+    pitch, small_pitch, gap = 2.5, 1.6, 4.1
     best = None
     for order in permutations(range(len(nodes))):
-        column = {nodes[index]: place for place, index in enumerate(order)}
+        column = {nodes[index]: place * pitch for place, index in enumerate(order)}
         home = spread(column, small + rest, fixed)
-        places = {}
-        left = sorted((d for d in rest if home.get(d["name"], len(nodes)) < (len(nodes) - 1) / 2),
-                      key=lambda d: -home[d["name"]])
-        right = sorted((d for d in rest if d not in left), key=lambda d: home.get(d["name"], len(nodes)))
-        for index, device in enumerate(left):
-            places[device["name"]] = -1 - index
-        for index, device in enumerate(right):
-            places[device["name"]] = len(nodes) + index
-        for device in small:
-            places[device["name"]] = home.get(device["name"], len(nodes))
+        middle = (len(nodes) - 1) * pitch / 2
+        left = sorted((d for d in rest if home.get(d["name"], CELL) < middle), key=lambda d: -home[d["name"]])
+        right = sorted((d for d in rest if d not in left), key=lambda d: home.get(d["name"], CELL))
+        places = {device["name"]: -gap - index * small_pitch for index, device in enumerate(left)}
+        places.update({device["name"]: 2 * middle + gap + index * small_pitch for index, device in enumerate(right)})
+        places.update({device["name"]: home.get(device["name"], CELL) for device in small})
         pins = defaultdict(list)
         for net, place in column.items():
             pins[net].append(place)
@@ -420,7 +433,7 @@ def column_order(starving, small, rest, fixed):
                 pins[net].append(places[device["name"]])
         cost = sum((max(p) - min(p)) * (3 if net in column else 1) for net, p in pins.items() if net not in fixed)
         if best is None or cost < best[0]:
-            best = (cost, [starving[index] for index in order], left, right)
+            best = (cost, [starving[index] for index in order], left[::-1], right)
     return best[1:]
 
 
@@ -486,18 +499,17 @@ def plan(devices):
     return bottom, ring_n, ring_p
 
 
-def assign_rows(intervals, critical, first=()):
-    """Rows for the tracks, from 0. A critical track keeps the rows on either side clear wherever it runs,
-    and other critical tracks two rows away."""
+def assign_rows(intervals, critical, leading=()):
+    """Rows for the tracks, from 0, the nets in leading placed first. A critical track keeps the rows on
+    either side clear wherever it runs, and other critical tracks two rows away."""
     rows, placed = defaultdict(list), {}
 
     def clash(row, low, high, margin, only=None):
         return any(low < far + margin and left < high + margin for net, left, far in rows[row]
                    if only is None or net in only)
 
-    order = list(first) + sorted((net for net in intervals if net not in first),
+    order = list(leading) + sorted((net for net in intervals if net not in leading),
                                  key=lambda net: (net not in critical, intervals[net][0] - intervals[net][1], net))
-    order = order[:len(intervals)]
     for net in order:
         low, high = intervals[net]
         row = 0
@@ -559,13 +571,23 @@ def build(name="pixel", labels=True):
             channel = index if direction > 0 else index - 1
             first, last = spans[net].get(channel, (x, x))
             spans[net][channel] = (min(first, x), max(last, x))
+
+    # A row line that only the flipped band uses runs across that band, over its devices, and stays out of
+    # the shared channel.
+    users = defaultdict(set)
+    for band in bands:
+        for net, _, _, _ in band.drops:
+            users[net].add(band.name)
+    inner = [net for net in ROW_LINES if users[net] == {ring_p.name}]
+    for net in inner:
+        del spans[net]
     full = {net: min(spans[net]) for net in ROW_LINES + list(POWER) if net in spans}
 
     def widen(net, index, x):
         first, last = spans[net].get(index, (x, x))
         spans[net][index] = (min(first, x), max(last, x))
 
-    # ring loads, each island as near as it can be to its node's PMOS drain
+    # ring loads and decoupling
     mims = [device for device in devices if device["kind"] == "cmim"]
     loads = [mim for mim in mims if microns(mim["w"]) <= 4 and microns(mim["l"]) <= 4]
     large = [mim for mim in mims if mim not in loads]
@@ -574,20 +596,39 @@ def build(name="pixel", labels=True):
             raise SystemExit(f"{mim['name']}: a ring load must have its bottom plate on vss")
     verticals = []
     descents = [x for _, x, _, _ in ring_p.drops] + [x for _, x, _, direction in ring_n.drops if direction < 0]
+    # Ring loads go in two rows, one over the NMOS (clear of the slit) and one over the PMOS, each unit
+    # facing either way, whichever puts its island nearest its node's PMOS drain.
     islands = []
-    edge = FIRST_X
     column = {device["d"]: ring_p.pins[device["name"]][1] for device in devices
               if device["kind"] == "pmos" and device["g"] in BIAS}
+    slit = (CELL / 2 - SLIT[0] / 2, CELL / 2 + SLIT[0] / 2)
     for mim in sorted(loads, key=lambda mim: column.get(mim["top"], CELL)):
-        a = microns(mim["w"])
         first, last = spans[mim["top"]][1]
-        want = column.get(mim["top"], (first + last) / 2)
-        x = round(max(edge, want - a - 1.21), 2)
-        x = nearest_free(x + a + 1.21, verticals, x + a + 1.21, CELL - 2.0, 0.8, descents) - a - 1.21
-        islands.append((mim, round(x, 3)))
-        verticals.append(round(x + a + 1.21, 3))
-        widen(mim["top"], 1, x + a + 1.21)
-        edge = x + a + 1.21 + 0.82 + 1.64 - mim_reach(mim)
+        want = round(column.get(mim["top"], (first + last) / 2), 2)
+        found = None
+        for step in range(400):
+            for x in (round(want + step * 0.05, 3), round(want - step * 0.05, 3)):
+                for row, mirrored in (("upper", False), ("upper", True), ("lower", False), ("lower", True)):
+                    metal, plate = mim_extent(mim, x, mirrored)
+                    others = [mim_extent(other, other_x, other_mirrored)[0]
+                              for other, other_x, other_row, other_mirrored in islands if other_row == row]
+                    clash = any(metal[0] < far + 1.64 and near < metal[1] + 1.64 for near, far in others)
+                    clash = clash or plate[0] < FIRST_X - 0.5 or plate[1] > CELL - 2.0
+                    clash = clash or (row == "lower" and plate[0] < slit[1] and slit[0] < plate[1])
+                    clash = clash or any(abs(x - other) < 0.8 for other in verticals)
+                    clash = clash or any(abs(x - other) < 0.7 for other in descents)
+                    if not clash:
+                        found = (mim, x, row, mirrored)
+                        break
+                if found:
+                    break
+            if found:
+                break
+        if not found:
+            raise SystemExit(f"no room for {mim['name']}")
+        islands.append(found)
+        verticals.append(found[1])
+        widen(mim["top"], 1, found[1])
 
     # Metal4 links join a net's tracks in the two channels, inside both spans where they overlap.
     links = {}
@@ -616,7 +657,7 @@ def build(name="pixel", labels=True):
         electrode_x = min(candidates, key=lambda x: (max(first - x, 0, x - last), abs(x - (first + last) / 2)))
         widen("electrode", 1, electrode_x)
 
-    # channel rows; in the shared channel the ring nodes never sit on neighbouring rows
+    # channel rows, the ring nodes kept apart in the shared channel
     channels = []
     for index in range(2):
         intervals = {}
@@ -640,13 +681,13 @@ def build(name="pixel", labels=True):
             rows = {net: max(rows.values()) - row for net, row in rows.items()}
         else:
             rows = assign_rows(intervals, set())
-        order = range(max(rows.values()) + 1)
-        channels.append((intervals, rows, len(order)))
+        channels.append((intervals, rows, max(rows.values()) + 1))
 
-    # the widest track pitches that fit the height, the shared channel's first
-    fits = [(upper, lower) for upper in (0.66, 0.6, 0.52, PITCH) for lower in (0.6, 0.52, PITCH)
+    # The shared channel keeps the minimum pitch, so that the ring's drops stay short; the bottom channel
+    # takes the widest pitch that fits.
+    fits = [(PITCH, lower) for lower in (0.6, 0.52, PITCH)
             if 0.4 + sum(band.channel for band in bands) + 0.35 + 0.33 + channels[0][2] * lower
-            + (channels[1][2] - 1) * upper <= CELL - 0.6]
+            + (channels[1][2] - 1) * PITCH <= CELL - 0.6]
     if not fits:
         raise SystemExit("the bands do not fit the height")
     pitch = fits[0]
@@ -674,6 +715,10 @@ def build(name="pixel", labels=True):
                 top.box("m3", STRAPS[net] - 0.145, y - WIRE / 2, STRAPS[net] + 0.145, y + WIRE / 2)
     # Drops from below come up on Metal2, drops from the flipped band come down on Metal4, so the two
     # never meet wherever their tracks lie.
+    for number, net in enumerate(inner):
+        y = track[net, 1] = round(ring_p.to_top(ring_p.y, ring_p.top - 1.0 - number * 0.6), 3)
+        top.box("m3", 0.0, y - WIRE / 2, CELL, y + WIRE / 2)
+        top.label("m3", net, 0.5, y, 0.2)
     for band in bands:
         for net, x, local, direction in band.drops:
             y = track[net, channel_of[band] - (direction < 0)]
@@ -695,21 +740,30 @@ def build(name="pixel", labels=True):
         if net in full:
             top.label("m3", net, 0.5, track[net, full[net]], 0.2)
 
-    # Ring loads sit in a row over the PMOS, clear of the electrode's TopMetal1, each dropping to its
-    # track on Metal4. Their bottom plates share a Metal5 bar to the vss strap.
-    if islands:
-        b = max(microns(mim["l"]) for mim, _ in islands)
-        above = track["electrode", 1] + 2.6 if electrode_x is not None else ring_p.y
-        mim_y = round(above + 1.64 + 0.82 - b / 2, 2)
-        bar = (mim_y + b + 0.5, mim_y + b + 1.4)
+    # ring loads, their bottom plates on Metal5 bars to the vss strap
+    load_rows = {"upper": [(mim, x, mirrored) for mim, x, row, mirrored in islands if row == "upper"],
+                 "lower": [(mim, x, mirrored) for mim, x, row, mirrored in islands if row == "lower"]}
+    for row, units in load_rows.items():
+        if not units:
+            continue
+        b = max(microns(mim["l"]) for mim, _, _ in units)
+        if row == "upper":
+            # clear of the electrode's TopMetal1
+            above = track["electrode", 1] + 2.6 if electrode_x is not None else ring_p.y
+            mim_y = round(above + 1.64 + 0.82 - b / 2, 2)
+            bar = (mim_y + b + 0.5, mim_y + b + 1.4)
+        else:
+            mim_y = round(ring_n.y + 1.9 - b, 2)
+            bar = (mim_y - 1.4, mim_y - 0.5)
         last = 0
-        for mim, x in islands:
-            island = mim_unit(top, mim, x, mim_y)
+        for mim, x, mirrored in units:
+            island = mim_unit(top, mim, x, mim_y, mirrored)
             stack(top, island[0], island[1], "m4", "m5")
             y = track[mim["top"], 1]
-            top.box("m4", island[0] - WIRE / 2, y - 0.145, island[0] + WIRE / 2, island[1] + WIRE / 2)
+            top.box("m4", island[0] - WIRE / 2, min(y, island[1]) - 0.145, island[0] + WIRE / 2,
+                    max(y, island[1]) + 0.145)
             top.square("via3", island[0], y, VIA)
-            last = max(last, x + microns(mim["w"]) + 0.6)
+            last = max(last, mim_extent(mim, x, mirrored)[1][1])
         top.box("m5", STRAPS["vss"] - 0.3, bar[0], last, bar[1])
         top.square("via4", STRAPS["vss"], (bar[0] + bar[1]) / 2, VIA)
 

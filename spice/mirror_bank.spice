@@ -17,19 +17,19 @@ XPM master master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=48 as=0.29p ad=0.29p ps=
 * The switches are 0.5u long because at 0.13u their off leakage at ff_hot was
 * 0.6 LSB at code 1.
 XPO0 out0 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XPS0 vn ration0 out0 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPS0 stack ration0 out0 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XPO1 out1 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XPS1 vn ration1 out1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=2 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPS1 stack ration1 out1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=2 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XPO2 out2 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XPS2 vn ration2 out2 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=4 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPS2 stack ration2 out2 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=4 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XPO3 out3 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=8 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XPS3 vn ration3 out3 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=8 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPS3 stack ration3 out3 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=8 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XPO4 out4 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XPS4 vn ration4 out4 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=16 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPS4 stack ration4 out4 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=16 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XPO5 out5 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=32 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XPS5 vn ration5 out5 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=32 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPS5 stack ration5 out5 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=32 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XPO6 out6 master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=64 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XPS6 vn ration6 out6 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=64 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XPS6 stack ration6 out6 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=64 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * bit inverters, minimum size, static
 XIN0 ration0 ratio0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -48,11 +48,17 @@ XIN6 ration6 ratio6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p
 XIP6 ration6 ratio6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * row diodes
-* vn diode, same size as the ring's starving NMOS
+* vn diode, same size as the ring's starving NMOS units
 XDN vn vn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-* copy of the vn diode into the vp diode, 7% narrow because it runs at V_DS = vp
-* (about 0.3 V above vn at tt) and the lv NMOS has an Early voltage near 3 V
-XCN vp vn vss vss sg13_lv_nmos w=3.7u l=1u ng=1 as=1.073p ad=1.073p ps=7.98u pd=7.98u
+* Cascode diode stacked on the vn diode. Its gate gives the copy's cascode exactly the voltage
+* that holds the copy's drain at vn, because both carry I_D. Without it the copy ran at
+* V_DS = vp, and its ratio's TC moved from +450 to +225 ppm/K between 1.08 and 1.32 V (lv NMOS
+* Early voltage near 3 V), which the mix can't follow. Near code 127 at ss_cold vp falls below
+* vn and the cascode leaves saturation, where only the tuning range is judged.
+XDC stack stack vn vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* copy of the vn diode into the vp diode, with its cascode
+XCN copy vn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XCC vp stack copy vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 * vp diode, same size as the ring's starving PMOS
 XDP vp vp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 

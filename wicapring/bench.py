@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,7 +13,7 @@ LEVELS = ("spice/bias.spice", "spice/pixel.spice", "spice/wicapring.spice")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 # Resistor mix for every die, chosen from the drift runs at tt (README, resistor mix)
-MIX_NOM = 10
+MIX_NOM = 6
 RATIO_MAX = 127
 RATIO_BITS = 7
 MIX_BITS = 5
@@ -44,6 +45,8 @@ class Environment:
         self.corner = environ.get("SIGNOFF_CORNER", "")
         self.pdk = Path(environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
         self.runs = 0
+        self.started = False
+        self.count = threading.Lock()
 
     def start(self):
         """ngspice's start-up file for this folder: one thread, the kit's compiled models."""
@@ -54,12 +57,14 @@ class Environment:
         lines += [f"osdi {path}" for path in osdi]
         lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        self.started = True
 
     def simulate(self, name, body, figures):
         """Run one deck and return the figures it printed; every name in figures must be there."""
-        if self.runs == 0:
+        if not self.started:
             self.start()
-        self.runs += 1
+        with self.count:
+            self.runs += 1
         deck = self.folder / f"{name}.sp"
         includes = [f".include {self.header}", f".include {self.netlist}"]
         includes += [f".include {ROOT / level}" for level in LEVELS]
@@ -84,7 +89,7 @@ class Environment:
 
     def simulate_together(self, runs):
         """Several independent decks side by side, one ngspice each; their figures in the same order."""
-        if self.runs == 0:
+        if not self.started:
             self.start()
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
             futures = [pool.submit(self.simulate, name, body, figures) for name, body, figures in runs]

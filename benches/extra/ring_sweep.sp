@@ -5,8 +5,8 @@
 .include spice/tia.spice
 
 .param csen=0
-.param bit0=1 bit1=1 bit2=1 bit3=0 bit4=1 bit5=1 bit6=0
-.param mix0=0 mix1=0 mix2=0 mix3=0 mix4=1
+.param bit0=1 bit1=0 bit2=1 bit3=1 bit4=0 bit5=1 bit6=0
+.param mix0=0 mix1=1 mix2=1 mix3=0 mix4=0
 
 * supply ramp
 Vsup vsup 0 pwl(0 0 1u {vdd})
@@ -20,7 +20,7 @@ Rref vrefs vref 1k
 Ibias 0 ibias 10u
 Rbias ibias 0 10meg
 
-* ratio code 55, about 100 MHz at 25 fF and tt
+* ratio code 45, about 100 MHz at 25 fF and tt
 Vr0 r0s 0 {vdd*bit0}
 Rr0 r0s ratio0 1k
 Vr1 r1s 0 {vdd*bit1}
@@ -36,7 +36,7 @@ Rr5 r5s ratio5 1k
 Vr6 r6s 0 {vdd*bit6}
 Rr6 r6s ratio6 1k
 
-* resistor mix, code 16
+* resistor mix, MIX_NOM 6
 Vm0 m0s 0 {vdd*mix0}
 Rm0 m0s mix0 1k
 Vm1 m1s 0 {vdd*mix1}
@@ -57,6 +57,7 @@ Rsel sels sel 1k
 * row
 Xbias vref ibias mix0 mix1 mix2 mix3 mix4 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 vp vn vdd vss bias
 Xpixel en sel vp vn plate col tap ibias vdd vss pixel
+Xwires plate vss pixel_wires
 Xtia col out ibias vdd vss tia
 cw_col col vss 1p
 cw_tap tap vss 40f
@@ -69,9 +70,11 @@ Rsol d 0 7.75k
 
 .control
 set num_threads=1
-save xpixel.ring_out vdd
+save xpixel.ring_out vdd plate
 setplot const
 let freqs = vector(7)
+let lows = vector(7)
+let highs = vector(7)
 let i = 0
 while i < 7
   let c = 10e-15*const.i
@@ -82,6 +85,10 @@ while i < 7
   meas tran t1 when rel=0 rise=1 td=1.1u > /dev/null
   meas tran t2 when rel=0 rise=21 td=1.1u > /dev/null
   let const.freqs[const.i] = 20/(t2-t1)/1e6
+  meas tran low min v(plate) from=1.1u
+  meas tran high max v(plate) from=1.1u
+  let const.lows[const.i] = low
+  let const.highs[const.i] = high
   let const.i = const.i + 1
   destroy
 end
@@ -116,6 +123,20 @@ echo "slope_khz_per_ff_30 = $&slope_khz_per_ff_30"
 echo "slope_khz_per_ff_40 = $&slope_khz_per_ff_40"
 echo "slope_khz_per_ff_50 = $&slope_khz_per_ff_50"
 echo "slope_khz_per_ff_60 = $&slope_khz_per_ff_60"
+
+* electrode swing: the reset's residual and the highest point of the slow edge
+let electrode_low_mv_0 = 1e3*lows[0]
+let electrode_low_mv_50 = 1e3*lows[5]
+let electrode_low_mv_60 = 1e3*lows[6]
+let electrode_high_v_0 = highs[0]
+let electrode_high_v_50 = highs[5]
+let electrode_high_v_60 = highs[6]
+echo "electrode_low_mv_0 = $&electrode_low_mv_0"
+echo "electrode_low_mv_50 = $&electrode_low_mv_50"
+echo "electrode_low_mv_60 = $&electrode_low_mv_60"
+echo "electrode_high_v_0 = $&electrode_high_v_0"
+echo "electrode_high_v_50 = $&electrode_high_v_50"
+echo "electrode_high_v_60 = $&electrode_high_v_60"
 .endc
 
 .end

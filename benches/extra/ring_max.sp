@@ -1,0 +1,80 @@
+* ring_max: the ring's highest frequency, ratio code 127 with no sensed capacitance
+
+.include spice/bias.spice
+.include spice/pixel.spice
+.include spice/tia.spice
+
+.param csen=0
+.param bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 bit5=1 bit6=1
+.param mix0=0 mix1=1 mix2=1 mix3=0 mix4=0
+
+* supply ramp
+Vsup vsup 0 pwl(0 0 1u {vdd})
+Rsup vsup vsupl 1
+Lsup vsupl vdd 1n
+Vgnd vss 0 0
+
+* reference and bias current
+Vref vrefs 0 0.2
+Rref vrefs vref 1k
+Ibias 0 ibias 10u
+Rbias ibias 0 10meg
+
+* ratio code 127
+Vr0 r0s 0 {vdd*bit0}
+Rr0 r0s ratio0 1k
+Vr1 r1s 0 {vdd*bit1}
+Rr1 r1s ratio1 1k
+Vr2 r2s 0 {vdd*bit2}
+Rr2 r2s ratio2 1k
+Vr3 r3s 0 {vdd*bit3}
+Rr3 r3s ratio3 1k
+Vr4 r4s 0 {vdd*bit4}
+Rr4 r4s ratio4 1k
+Vr5 r5s 0 {vdd*bit5}
+Rr5 r5s ratio5 1k
+Vr6 r6s 0 {vdd*bit6}
+Rr6 r6s ratio6 1k
+
+* resistor mix, MIX_NOM 6
+Vm0 m0s 0 {vdd*mix0}
+Rm0 m0s mix0 1k
+Vm1 m1s 0 {vdd*mix1}
+Rm1 m1s mix1 1k
+Vm2 m2s 0 {vdd*mix2}
+Rm2 m2s mix2 1k
+Vm3 m3s 0 {vdd*mix3}
+Rm3 m3s mix3 1k
+Vm4 m4s 0 {vdd*mix4}
+Rm4 m4s mix4 1k
+
+* enable on, tap deselected
+Ven ens 0 {vdd}
+Ren ens en 1k
+Vsel sels 0 0
+Rsel sels sel 1k
+
+* row
+Xbias vref ibias mix0 mix1 mix2 mix3 mix4 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 vp vn vdd vss bias
+Xpixel en sel vp vn plate col tap ibias vdd vss pixel
+Xwires plate vss pixel_wires
+Xtia col out ibias vdd vss tia
+cw_col col vss 1p
+cw_tap tap vss 40f
+Cout out vss 250f
+
+* electrode model
+.control
+set num_threads=1
+save xpixel.ring_out vdd
+
+* thirty periods after 1.1 us
+tran 100p 1.4u uic
+let rel = v(xpixel.ring_out) - 0.5*v(vdd)
+meas tran t1 when rel=0 rise=1 td=1.1u > /dev/null
+meas tran t2 when rel=0 rise=31 td=1.1u > /dev/null
+let f_max_mhz = 30/(t2-t1)/1e6
+echo "f_max_mhz = $&f_max_mhz"
+.endc
+
+.end
