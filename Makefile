@@ -6,7 +6,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all tables test bench gds pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study counter-clock clean
+.PHONY: all tables test bench gds pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock clean
 
 all: tables test check
 
@@ -46,6 +46,14 @@ ci:
 recorded: ring-sweep ring-drift startup-slow rbank-tc counter-clock
 
 # ring topology study, each candidate alone on an ideal row current; about 30 CPU-minutes a candidate
+# the victim's pull through the shared saline for each reset of the electrode, at tt
+ring-pull:
+	{ echo "# $(PYTHON) tools/ring_study.py --pull --candidates $(PULL_CANDIDATES), schematic, ideal row currents"; \
+	  $(PYTHON) tools/ring_study.py --pull --candidates $(PULL_CANDIDATES); } > runs/ring_pull.txt.new
+	mv runs/ring_pull.txt.new runs/ring_pull.txt
+
+PULL_CANDIDATES := reset_4ff reset_4ff_starved8 reset_4ff_0p3u reset_4ff_0p3u_1u
+
 ring-study:
 	{ echo "# $(PYTHON) tools/ring_study.py, schematic, ideal row current, ideal loads"; \
 	  $(PYTHON) tools/ring_study.py; } > runs/ring_study.txt.new
@@ -77,7 +85,13 @@ counter-clock:
 
 ring-drift:
 	rm -f runs/ring_drift.txt
-	$(call record,ring_drift,tt)
+	set -e; for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(EXTRA) ring_drift --corner $$corner --at vdd=1.08,1.32 --out build/signoff/ring_drift.$$corner > /dev/null; \
+	  for folder in build/signoff/ring_drift.$$corner/spec/ring_drift/*/; do \
+	    { echo "# signoff sim $(EXTRA) ring_drift --corner $$corner --at vdd=1.08,1.32 ($$(basename $$folder)), schematic"; \
+	      grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $$folder/run.log; } >> runs/ring_drift.txt; \
+	  done; \
+	done
 
 startup-slow:
 	rm -f runs/startup_slow.txt
@@ -97,8 +111,10 @@ CROSSING_BENCHES ?= bias_loop tia tuning startup channel
 crossings:
 	rm -f runs/crossings.txt
 	set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  folder=build/signoff/extra.sim.$$bench/spec/$$bench/$$corner; \
-	  signoff sim $(EXTRA) $$bench --corner $$corner; \
+	  signoff sim $(EXTRA) $$bench --corner $$corner --out build/signoff/crossing.$$bench.$$corner > /dev/null & \
+	done; done; wait
+	set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  folder=build/signoff/crossing.$$bench.$$corner/spec/$$bench/$$corner; \
 	  { echo "# signoff sim $(EXTRA) $$bench --corner $$corner, schematic"; \
 	    cat $$folder/run.log $$(ls $$folder/post.log 2>/dev/null) | grep -E '^[A-Za-z_][A-Za-z0-9_]* = '; } >> runs/crossings.txt; \
 	done; done

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wicapring.bench import (Environment, SimulationError, column, electrodes, frequency_measure,  # noqa: E402
-                             ratio_for, row, supply)
+                             ratio_for, row, stepped, supply)
 
 VICTIM_MHZ = 90.0
 NEIGHBOUR_MHZ = 110.0
@@ -29,15 +29,9 @@ CASES = (("floor", (25, 25)), ("up", (25, 50)), ("down", (25, 0)), ("near", (25,
 
 def deck(codes, neighbour_ff, periods, window, coarse=False):
     """Both rows on one column; the neighbour's capacitance steps at each window's start."""
-    expression = f"{neighbour_ff[0] * 1e-15:.6g}"
-    for index in range(1, len(neighbour_ff)):
-        change = (neighbour_ff[index] - neighbour_ff[index - 1]) * 1e-15
-        if change:
-            sign = "+" if change > 0 else "-"
-            expression += f" {sign} {abs(change):.6g}*(time > {SETTLE + index * window:.6g} ? 1 : 0)"
     stop = SETTLE + len(neighbour_ff) * window
     lines = supply(RAMP) + row(0, codes[0]) + row(1, codes[1], select=1) + column()
-    lines += electrodes(["electrode0", "electrode1"], [25e-15, f"'{expression}'"])
+    lines += electrodes(["electrode0", "electrode1"], [25e-15, stepped(neighbour_ff, SETTLE, window)])
     lines += [".control", "save v(xpixel0.ring_out) v(xpixel1.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
     lines += [f"tran 100p {stop:.6g} 0 100p",
               f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]

@@ -19,41 +19,38 @@ SETTLE = 0.5e-6
 WINDOW = 0.2e-6
 SKIP = 30e-9
 RUNS_A_POINT = 3
+FULL_RUNS_A_POINT = 2
 
 # Starting estimate of f = k I / (C0 + C): the ring runs at 100 MHz on about 8 uA at 0 fF and 13 uA at 50 fF
 C0_FF = 80.0
 K_START = 100e6 * C0_FF / 8e-6
 CURRENT_RANGE = (2e-6, 80e-6)
+MAX_STEP = 1.5
 
 # signoff's netlist holds the extracted pixel on its own, so the project's upper levels stay out
 bench.LEVELS = ()
 
 
 def row_diodes():
-    """Diodes of the same sizes as the ring's starving devices, from the schematic."""
-    text = (bench.ROOT / "spice/ring.spice").read_text().lower()
+    """The mirror bank's row diodes (vn diode and vp diode), each on an ideal row current."""
+    text = (bench.ROOT / "spice/mirror_bank.spice").read_text().lower()
     lines = []
-    for kind, node, model in (("p", "vp", "sg13_lv_pmos"), ("n", "vn", "sg13_lv_nmos")):
-        match = re.search(rf"^x{kind}\d*s\s+\S+\s+\S+\s+\S+\s+\S+\s+{model}\s+(.*)$", text, re.M)
+    for name, node, model, ground in (("xdp", "vp", "sg13_lv_pmos", "vdd vdd"), ("xdn", "vn", "sg13_lv_nmos", "0 0")):
+        match = re.search(rf"^{name}\s+{node}\s+{node}\s+\S+\s+\S+\s+{model}\s+(.*)$", text, re.M)
         if not match:
-            raise SimulationError(f"no starving {model} in spice/ring.spice")
-        ground = "vdd vdd" if kind == "p" else "0 0"
-        lines.append(f"xd{kind} {node} {node} {ground} {model} {match[1]}")
+            raise SimulationError(f"no {node} row diode in spice/mirror_bank.spice")
+        lines.append(f"{name} {node} {node} {ground} {model} {match[1]}")
     return lines
 
 
 def deck(current, windows_ff, coarse=False):
     """One transient: the sensed capacitance steps between windows while the row current stays put."""
-    expression = f"{windows_ff[0] * 1e-15:.6g}"
-    for index in range(1, len(windows_ff)):
-        change = (windows_ff[index] - windows_ff[index - 1]) * 1e-15
-        expression += f" + {change:.6g}*(time > {SETTLE + index * WINDOW:.6g} ? 1 : 0)"
     stop = SETTLE + len(windows_ff) * WINDOW
     lines = supply(RAMP) + pins("en", 1, 1) + pins("sel", 0, 1) + row_diodes()
     lines += [f"irow_p vp 0 {current:.6g}", f"irow_n vdd vn {current:.6g}",
               "xpixel en_0 sel_0 vp vn electrode col tap ibias vdd 0 pixel",
               "ccol col 0 1p", "rcol col col_fixed 100", "vcol col_fixed 0 0.55", "ctap tap 0 40f"]
-    lines += electrodes(["electrode"], [f"'{expression}'"])
+    lines += electrodes(["electrode"], [bench.stepped(windows_ff, SETTLE, WINDOW)])
     lines += [".control", "save v(xpixel.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
     lines += [f"tran 100p {stop:.6g} 0 100p",
               f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]
@@ -84,7 +81,7 @@ def main():
     for point in POINTS_FF:
         windows = [point] + [point + STEP_FF] * (point < POINTS_FF[-1]) + [point - STEP_FF] * (point > POINTS_FF[0])
 
-        # Coarse runs of the centre alone trim the current, then one full run measures. The frequency
+        # Coarse runs of the centre alone trim the current, then a full run measures. The frequency
         # rises more slowly than the current, so each step follows the exponent that the last two runs show.
         previous = None
         for attempt in range(RUNS_A_POINT):
@@ -94,10 +91,16 @@ def main():
             if previous and previous[0] != current and found[0] != previous[1]:
                 exponent = min(max(math.log(found[0] / previous[1]) / math.log(current / previous[0]), 0.3), 1.5)
             previous = (current, found[0])
-            current *= (TARGET_MHZ / found[0]) ** (1 / exponent)
+            # at most 1.5 times a step, so that a ring near its top speed is not driven far past it
+            current *= min(max((TARGET_MHZ / found[0]) ** (1 / exponent), 1 / MAX_STEP), MAX_STEP)
             current = min(max(current, CURRENT_RANGE[0]), CURRENT_RANGE[1])
-        found = measure(env, f"point{point}_full", current, windows, TARGET_MHZ)
-        if abs(found[0] / TARGET_MHZ - 1) > 2 * TOLERANCE:
+        # The coarse runs read about 1% apart from a full one, so a full run that misses is trimmed once more.
+        for attempt in range(FULL_RUNS_A_POINT):
+            found = measure(env, f"point{point}_full{attempt}", current, windows, TARGET_MHZ)
+            if abs(found[0] / TARGET_MHZ - 1) <= 2 * TOLERANCE:
+                break
+            current *= min(max((TARGET_MHZ / found[0]) ** (1 / exponent), 1 / MAX_STEP), MAX_STEP)
+        else:
             raise SimulationError(f"{point} fF: {found[0]:.3f} MHz, not within {2 * TOLERANCE:.1%} of {TARGET_MHZ} MHz")
         centre = found[0]
         if point == POINTS_FF[0]:

@@ -10,7 +10,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wicapring.bench import (VREF_NOMINAL, VREF_RANGE, Environment, SimulationError, column, electrodes,  # noqa: E402
-                             frequency_measure, row, supply)
+                             frequency_measure, row, stepped, supply)
 
 TARGET_MHZ = 100.0
 TOLERANCE = 0.003
@@ -30,13 +30,9 @@ K_START = 80e6 * (C0_FF + 25) / (36 * 0.20)
 
 def deck(code, vref, windows_ff, coarse=False):
     """One transient: the sensed capacitance steps between windows while the bias stays put."""
-    expression = f"{windows_ff[0] * 1e-15:.6g}"
-    for index in range(1, len(windows_ff)):
-        change = (windows_ff[index] - windows_ff[index - 1]) * 1e-15
-        expression += f" + {change:.6g}*(time > {SETTLE + index * WINDOW:.6g} ? 1 : 0)"
     stop = SETTLE + len(windows_ff) * WINDOW
     lines = supply(RAMP, vref=vref) + row(0, code) + column()
-    lines += electrodes(["electrode0"], [f"'{expression}'"])
+    lines += electrodes(["electrode0"], [stepped(windows_ff, SETTLE, WINDOW)])
     lines += [".control", "save v(xpixel0.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
     lines += [f"tran 100p {stop:.6g} 0 100p",
               f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]

@@ -8,10 +8,9 @@ Xcolsrc col ring_out ibias vdd vss colsrc
 * The drawn pixel holds kit devices only, so the plate's capacitance lives here for the
 * schematic simulations.
 .subckt pixel_wires electrode vss
-* plate with its guard and what lies under it, 18 fF
-* The budget for a 40 um TopMetal2 plate with a grounded guard and only low metal under it.
-* Over bare substrate the plate alone is 11.4 fF (1544 um2 at 3.23 aF/um2 and 206 um of edge
-* at 31.2 aF/um, the kit's Magic extraction rules), and the first drawn pixel extracted at
-* 17.2 fF to the supplies, so the schematic carries the whole budget.
-cw_electrode electrode vss 18f
+* plate with its guard and what lies under it, 23 fF
+* The drawn pixel's extraction gives the electrode 23.3 fF of wiring: 13.3 fF to vss (substrate
+* and guard), 2.9 fF to vdd and the rest to ring wiring. Over bare substrate the plate alone would
+* be 11.4 fF, and the budget with the guard is 18 fF.
+cw_electrode electrode vss 23f
 .ends pixel_wires

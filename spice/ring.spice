@@ -50,14 +50,14 @@ XN4 x4 x3 n4 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd
 XN5 x5 x4 n5 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * load capacitors
-* About 4 fF each. With these the sensed node takes enough of the period for a slope of at
-* least 466 kHz/fF at 50 fF, while a 110 MHz neighbour stepped from 25 to 50 fF still lands at
-* 94.8 MHz or more (ring study at three corners, runs/ring_study.txt). Layout wiring on these
-* nodes comes out of them.
-XC1 x1 vss cap_cmim w=1.6u l=1.6u
-XC3 x3 vss cap_cmim w=1.6u l=1.6u
-XC4 x4 vss cap_cmim w=1.6u l=1.6u
-XC5 x5 vss cap_cmim w=1.6u l=1.6u
+* The smallest MIM the kit allows (1.14 um) is about 2 fF. The drawn pixel adds 5 to 7.5 fF of
+* wiring on each of these nodes (extracted), so the nodes end near the 8 fF that the ring study's
+* window asks for: about 4 fF of load and 4 fF of devices and wiring. With 4 fF MIMs the drawn
+* pixel's slope at tt was 406 kHz/fF.
+XC1 x1 vss cap_cmim w=1.2u l=1.2u
+XC3 x3 vss cap_cmim w=1.2u l=1.2u
+XC4 x4 vss cap_cmim w=1.2u l=1.2u
+XC5 x5 vss cap_cmim w=1.2u l=1.2u
 
 * output buffer
 * weak long first inverter, limits crowbar current on the slow ring edge

@@ -17,10 +17,20 @@ def test_neighbour_steps_both_ways_from_25ff():
 def test_step_falls_between_reference_and_stepped_windows():
     body, names = crosstalk.deck([51, 63], [25, 0], crosstalk.CYCLES, crosstalk.WINDOW)
     assert names == ["victim0_mhz", "neighbour0_mhz", "victim1_mhz", "neighbour1_mhz"]
-    assert "c='2.5e-14 - 2.5e-14*(time > " in body
-    step = float(re.search(r"time > (\S+) \?", body)[1])
+    assert "c='2.5e-14 - 2.4999e-14*min(max((time - " in body
+    step = float(re.search(r"\(time - (\S+)\)/", body)[1]) + 1e-9
     stop = float(re.search(r"(?m)^tran \S+ (\S+)", body)[1])
     starts = sorted({float(time) for time in re.findall(r"rise=1 td=(\S+)", body)})
     record = crosstalk.CYCLES / (crosstalk.VICTIM_MHZ * 1e6)
     assert starts[0] + record < step < starts[1]
     assert starts[1] + record < stop
+
+
+def test_stepped_capacitance_ramps_each_step_once():
+    from wicapring.bench import stepped
+
+    expression = stepped([25, 50, 50, 0], 1e-6, 2e-6)
+    assert expression.startswith("'2.5e-14 + 2.5e-14*min(max((time - 3e-06)/1e-09, 0), 1)")
+    # the floor of 1 aF keeps the capacitor from reaching zero
+    assert "- 4.9999e-14*min(max((time - 7e-06)/1e-09, 0), 1)'" in expression
+    assert expression.count("min(") == 2

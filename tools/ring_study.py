@@ -30,6 +30,9 @@ CANDIDATES = {
     "single_threshold": dict(sensed="threshold", k=2, load_ff=6, trip=(1.0, 1.0)),
     "reset_6ff": dict(sensed="reset", k=4, load_ff=6, trip=(0.5, 0.5)),
     "reset_4ff": dict(sensed="reset", k=4, load_ff=4, trip=(0.5, 0.5)),
+    "reset_4ff_0p3u": dict(sensed="reset", k=4, load_ff=4, trip=(0.5, 0.5), reset=(0.3, 0.13)),
+    "reset_4ff_starved8": dict(sensed="reset", k=4, load_ff=4, trip=(0.5, 0.5), starved_reset=8),
+    "reset_4ff_0p3u_1u": dict(sensed="reset", k=4, load_ff=4, trip=(0.5, 0.5), reset=(0.3, 1.0)),
 }
 
 
@@ -41,6 +44,16 @@ def mos(name, drain, gate, source, bulk, kind, width, length, copies=1):
     area, perimeter = width * 0.29, 2 * width + 0.58
     return (f"X{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width}u l={length}u ng=1 m={copies} "
             f"as={area:.3g}p ad={area:.3g}p ps={perimeter:.3g}u pd={perimeter:.3g}u")
+
+
+def reset_pull_down(candidate, node):
+    """The electrode's reset: a plain NMOS, or one in series with a starving NMOS of n I."""
+    width, length = candidate.get("reset", (1, 0.13))
+    copies = candidate.get("starved_reset")
+    if not copies:
+        return [mos("NR", node, "reset", "vss", "vss", "nmos", width, length)]
+    return [mos("NR", node, "reset", "limit", "vss", "nmos", width, length),
+            mos("NL", "limit", "vn", "vss", "vss", "nmos", 4, 1, copies)]
 
 
 def ring(candidate):
@@ -55,7 +68,7 @@ def ring(candidate):
                       mos("ND", "detect", before, "vss", "vss", "nmos", trip_w, trip_l),
                       mos("PI", "reset", "detect", "vdd", "vdd", "pmos", 1, 0.13),
                       mos("NI", "reset", "detect", "vss", "vss", "nmos", 0.5, 0.13),
-                      mos("NR", node, "reset", "vss", "vss", "nmos", 1, 0.13)]
+                      *reset_pull_down(candidate, node)]
         else:
             lines += [mos(f"NW{stage}", node, before, f"n{stage}", "vss", "nmos", trip_w, trip_l),
                       mos(f"NS{stage}", f"n{stage}", "vn", "vss", "vss", "nmos", 4, 1, candidate["k"])]
@@ -89,6 +102,60 @@ def deck(candidate, process, vdd, temp, current, sensed_ff, expected):
               f"meas tran high max v(electrode) from={SETTLE}",
               'echo "RESULT $&f $&low $&high"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pair_deck(candidate, process, vdd, temp, currents, sensed_ff, shared):
+    """Victim and neighbour rings, each on its own ideal row current; the saline shared or not."""
+    stop, start = 1.6e-6, 0.6e-6
+    lines = ["* ring pair", f".lib cornerMOSlv.lib mos_{process}", ".subckt candidate vp vn electrode out vdd vss"]
+    lines += ring(candidate) + [".ends"]
+    for name, current, capacitance in zip(("victim", "neighbour"), currents, sensed_ff):
+        lines += [f"Iip{name} vp{name} 0 pwl(0 0 50n {current:.6g})",
+                  mos(f"DP{name}", f"vp{name}", f"vp{name}", "vdd", "vdd", "pmos", 8, 1),
+                  f"Iin{name} vdd vn{name} pwl(0 0 50n {current:.6g})",
+                  mos(f"DN{name}", f"vn{name}", f"vn{name}", "0", "0", "nmos", 4, 1),
+                  f"Cvp{name} vp{name} vdd 1p", f"Cvn{name} vn{name} 0 1p",
+                  f"X{name} vp{name} vn{name} electrode{name} out{name} vdd 0 candidate",
+                  f"Csen{name} electrode{name} surface{name} {capacitance}f",
+                  f"Cdl{name} surface{name} layer{name} 160p", f"Rct{name} surface{name} layer{name} 1g",
+                  f"Rspread{name} layer{name} solution 5.5k" if shared else f"Rspread{name} layer{name} 0 7.75k"]
+    lines += ["Rsolution solution 0 2.2k"] * shared
+    lines += [f"Vs supply 0 pwl(0 0 50n {vdd})", "Rs supply supply_l 1", "Ls supply_l vdd 1n", "Cd vdd 0 800f"]
+    lines += [".control", "set num_threads=1", f"option temp={temp} reltol=1e-4 method=gear",
+              "save outvictim outneighbour", f"tran 20p {stop} 0 20p"]
+    for name in ("victim", "neighbour"):
+        lines += [f"meas tran {name}1 when v(out{name})={vdd / 2} rise=1 td={start}",
+                  f"meas tran {name}2 when v(out{name})={vdd / 2} rise=61 td={start}",
+                  f"let f{name} = 60/({name}2-{name}1)"]
+    lines += ['echo "RESULT $&fvictim $&fneighbour"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(text, pattern):
+    init = (PDK / "libs.tech/ngspice/.spiceinit").read_text()
+    init = init.replace("$PDK_ROOT/$PDK", str(PDK)).replace("$PDK_ROOT/ihp-sg13g2", str(PDK))
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / ".spiceinit").write_text(init)
+        (Path(folder) / "study.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder, capture_output=True, text=True)
+    return re.search(pattern, result.stdout)
+
+
+def pull(name, corner):
+    """The victim's shift when the shared saline joins it to a 110 MHz neighbour stepped to 50 fF."""
+    candidate = CANDIDATES[name]
+    process, vdd, temp = CORNERS[corner]
+    victim, _ = trim(candidate, process, vdd, temp, 90e6, 25, 8e-6)
+    neighbour, _ = trim(candidate, process, vdd, temp, 110e6, 25, 10e-6)
+    found = []
+    for shared in (False, True):
+        match = run_deck(pair_deck(candidate, process, vdd, temp, (victim, neighbour), (25, 50), shared),
+                         r"RESULT (\S+) (\S+)")
+        if not match:
+            raise StudyError(f"{name}: no pair frequencies at {corner}")
+        found.append([float(value) / 1e6 for value in match.groups()])
+    (alone, landing), (joined, _) = found
+    return name, corner, {"landing_mhz": landing, "gap_mhz": landing - alone, "pull_khz": (joined - alone) * 1e3}
 
 
 def simulate(candidate, corner, vdd, temp, current, sensed_ff, expected=100e6):
@@ -144,8 +211,18 @@ def temperature_coefficients(name, process):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--candidates", nargs="*", default=list(CANDIDATES))
+    parser.add_argument("--candidates", nargs="*", default=["single_threshold", "reset_6ff", "reset_4ff"])
+    parser.add_argument("--pull", action="store_true", help="victim pull through the shared saline, at tt")
     arguments = parser.parse_args()
+
+    if arguments.pull:
+        with concurrent.futures.ProcessPoolExecutor(arguments.jobs) as pool:
+            results = [job.result() for job in [pool.submit(pull, name, "tt") for name in arguments.candidates]]
+        for name, corner, figures in results:
+            print(f"# {name}: {CANDIDATES[name]}")
+            for key, value in figures.items():
+                print(f"{name}_{key}_{corner} = {value:.4g}")
+        return
 
     with concurrent.futures.ProcessPoolExecutor(arguments.jobs) as pool:
         jobs = [pool.submit(slope_and_landing, name, corner) for name in arguments.candidates for corner in CORNERS]

@@ -138,6 +138,23 @@ def supply(ramp, level="{vdd}", vref=VREF_NOMINAL):
             "ribias ibias 0 10meg"]
 
 
+def stepped(values_ff, settle, window, edge=1e-9):
+    """A capacitance in time: values_ff[0] from the start, then each next value from settle + index * window.
+
+    Each step ramps over one edge time, and the value never falls below 1 aF: a capacitance
+    expression at exactly zero stopped ngspice with 'timestep too small' during the supply ramp
+    at ss_cold."""
+    values = [max(value, 0.001) for value in values_ff]
+    expression = f"{values[0] * 1e-15:.6g}"
+    for index in range(1, len(values)):
+        change = (values[index] - values[index - 1]) * 1e-15
+        if change:
+            start = settle + index * window
+            sign = "+" if change > 0 else "-"
+            expression += f" {sign} {abs(change):.6g}*min(max((time - {start:.6g})/{edge:.3g}, 0), 1)"
+    return f"'{expression}'"
+
+
 def electrodes(plates, capacitances, shared=True):
     """The bench's model of the cell above each plate: passivation, double layer and saline.
 

@@ -3,7 +3,7 @@
 .include spice/pixel.spice
 
 .param csen=25f
-.param idrive=13.5u
+.param idrive=7.5u
 
 * supply ramp
 Vsup vsup 0 pwl(0 0 1u {vdd})
@@ -11,7 +11,7 @@ Rsup vsup vsupl 1
 Lsup vsupl vdd 1n
 Vgnd vss 0 0
 
-* row lines from ideal currents, about 80 MHz at tt
+* row lines from ideal currents, about 80 MHz at tt and 25 fF
 * The currents ramp with the supply so that the diodes never see a forced current at 0 V.
 Ivn vdd vn pwl(0 0 1u {idrive})
 XDN vn vn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
@@ -34,6 +34,7 @@ Rsel sels sel 1k
 
 * pixel, column held at a typical TIA input level
 Xpixel en sel vp vn plate col tap ibias vdd vss pixel
+Xwires plate vss pixel_wires
 Vcol colhold 0 0.55
 Rcol colhold col 100
 cw_tap tap vss 40f

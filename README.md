@@ -7,6 +7,11 @@ the pixels of a column run in their own frequency slots. A gated cascode source 
 puts its ring's square wave on the shared column, and one resistive-feedback TIA turns the summed
 current into a voltage for an FFT.
 
+Each slow edge of the ring starts from vss and ends where the next stage's trip NMOS begins to
+carry the row current, a gate voltage measured from vss, so the ring's TC at constant current
+hardly moves with the supply. The sensed stage resets its electrode straight to vss through a
+buffered detector, so the electrode's series resistance costs slope on one edge only.
+
 The starving current is set by forcing an external reference (vref, 0.20 V) across a resistor
 bank that mixes rsil (+3100 ppm/K) and rhigh (-2300 ppm/K). The mix code sets the bank's
 temperature coefficient so that the falling current cancels the ring's own drift at constant
@@ -103,8 +108,8 @@ the runs kept outside CI (below), and `make crossings` runs the block benches at
 |---|---|---|
 | `bias_ota` | `spice/bias_ota.spice` | Two-stage Miller OTA with a PMOS input pair and cascoded second stage, forcing vref on the bank |
 | `bias_rbank` | `spice/bias_rbank.spice` | Complementary rsil and rhigh segments, one bypass switch of each pair on, R0 = 20 kOhm for every `mix` code |
-| `mirror_bank` | `spice/mirror_bank.spice` | Pass NMOS, PMOS master at I_ref = vref/R0, binary outputs of code/32 I_ref, `vp` and `vn` row diodes with MIM decoupling |
-| `ring` | `spice/ring.spice` | Five starved stages with a NAND enable, the electrode on one node, MIM loads on the other four, buffer and tri-state self-test tap |
+| `mirror_bank` | `spice/mirror_bank.spice` | Pass NMOS, 48-unit PMOS master at I_ref = vref/R0, binary outputs of code/48 I_ref, `vn` row diode, cascoded copy into the `vp` diode, MIM decoupling |
+| `ring` | `spice/ring.spice` | Five stages, each a starving PMOS at I_D against a trip NMOS (W/L 1) onto a 4 I_D starving NMOS, with a NAND enable in stage 1; the sensed stage resets the electrode to vss through a detector and inverter; 4 fF MIM loads on the other four nodes, buffer and tri-state self-test tap |
 | `colsrc` | `spice/colsrc.spice` | 20 uA cascode NMOS source steered between the column and a dump to vdd |
 | `tia` | `spice/tia.spice` | Current-biased NMOS common-source TIA with an rppd feedback resistor, and the `ibias` master diode |
 
@@ -122,7 +127,7 @@ one row's bias, one pixel and the two-row column. The `ibias` pin lands on the m
 | en0, en1 | in | Row enable, static |
 | sel0, sel1 | in | Puts the row's ring on the self-test line `tap` |
 | mix0_[4:0], mix1_[4:0] | in | Resistor mix, static, `MIX_NOM` on every die |
-| ratio0_[6:0], ratio1_[6:0] | in | Mirror ratio code/32, trimmed per die at 27 C and 1.20 V |
+| ratio0_[6:0], ratio1_[6:0] | in | Mirror ratio code/48, trimmed per die at 27 C and 1.20 V |
 | electrode0, electrode1 | analog | Electrode plates |
 | tap | out | Self-test line to the edge counter |
 | out | out | TIA output, into 250 fF |
@@ -135,43 +140,63 @@ pair conducts in every code, and R0 stays at 20.00 kOhm (within 0.04%) while the
 about 113 ppm/K from -1012 ppm/K (code 0) to +2503 ppm/K (code 31) at tt. The table of every code
 at three corners is `runs/rbank_tc.txt` (`make rbank-tc`).
 
-The ring's own drift at constant current, measured at tt with an ideal 13.5 uA into the row
-diodes, is +29 ppm/K over -20 to 85 C with a spread of 0.74% (`runs/ring_drift.txt`,
-`make ring-drift`). The whole row, with the mirror and its vp copy in the loop, needs more: a
-drift run at tt and 1.20 V with mix code 16 (+802 ppm/K) fell by 627 ppm/K, so the row's own TC
-is about +175 ppm/K, which lies between codes 10 (+123 ppm/K) and 11 (+236 ppm/K). Code 10 gave
-the smaller worst deviation once the curvature is counted, so `MIX_NOM` = 10 for every die
-(`wicapring/bench.py` and the mix pins of every deck). This choice is made at tt alone; the
-minimax over the nine drift runs and the crossings is still open.
+The ring alone on an ideal row current has a TC of -214 to -304 ppm/K at the nine process and
+supply points, a band of 91 ppm/K (`runs/ring_study.txt`, `make ring-study`). The row adds the
+mirror's own terms, and the copy of I_D into the vp diode is cascoded so that its ratio's TC does
+not follow the supply. Drift runs at the nine points with each mix code tried are in
+`doc/failures.md`. `MIX_NOM` = 6 (-331 ppm/K at tt) is the minimax: the worst deviation is 1.70%
+at ss_cold and 1.08 V, and one code either way raises it to about 2.2%. It is one code for every
+die, with no rule from the trim (`wicapring/bench.py` and the mix pins of every deck).
 
 The ratio code is trimmed per die at 27 C and 1.20 V by proportion: one transient at a first
-guess, the code scaled by the frequency ratio, and a confirming run. Where a row sets the bias
+guess, the code scaled by the frequency ratio, and a confirming run. An 80 MHz pixel trims near
+code 32 at tt, 43 at ss and 23 at ff, where one LSB is 2.3 to 4.3%. Where a row sets the bias
 for a frequency (slope), vref is then scaled within 0.18 to 0.22 V until the frequency is within
 0.3%. Trim steps run at reltol = 1e-3 because they only choose a code, and every judged figure
 comes from a run at reltol = 1e-4.
 
 ## Recorded runs
 
-These runs are kept outside CI and repeated with `make recorded`. Their figures are kept in
-`runs/`, each file headed by the command that made it.
+These runs are kept outside CI and repeated with `make recorded` (and `make ring-study`,
+`make ring-pull`, `make crossings`, `make plate-pair`). Their figures are kept in `runs/`, each
+file headed by the command that made it.
 
 | Run | File | Result |
 |---|---|---|
-| Ring frequency against C_sen, 0 to 60 fF, ss_cold, code 55 (finding R1) | `runs/ring_sweep.txt` | 85.7 MHz at 0 fF to 61.0 MHz at 60 fF; the local slope falls from 609 to 285 kHz/fF at this fixed bias, about 700 kHz/fF at 50 fF when scaled by f squared to 100 MHz, so the sensed node still reaches the rails |
-| Ring drift at constant current, tt | `runs/ring_drift.txt` | +29 ppm/K, 0.74% spread |
+| Ring topology study, each candidate alone on an ideal row current, 18 fF plate, three corners | `runs/ring_study.txt` | least slope at 50 fF 466 kHz/fF with 4 fF loads (438 with 6 fF, 212 for single-threshold stages everywhere); the 110 MHz neighbour stepped to 50 fF lands at 94.8 MHz or more; TC at constant current -214 to -304 ppm/K over the nine points |
+| Victim pull through the shared saline for four electrode resets, tt | `runs/ring_pull.txt` | 1022 kHz with the chosen reset, 195 kHz with a reset starved at 8 I_D, 250 kHz with a 0.3 um reset, -2 kHz with a 0.3u/1u reset whose slope is too low |
+| Ring frequency and electrode swing against C_sen, 0 to 60 fF, code 45, three corners | `runs/ring_sweep.txt` | RING_SWEEP |
+| Ring drift at constant current (7.5 uA), three corners at 1.08 and 1.32 V | `runs/ring_drift.txt` | RING_DRIFT |
+| Highest ring frequency (code 127, 0 fF, 1.08 V) for the self-test counter | `runs/counter_clock.txt` | COUNTER_CLOCK |
 | Bank resistance and TC for every mix code, tt, ss_cold, ff_hot | `runs/rbank_tc.txt` | R0 20.00 kOhm at tt for every code, TC steps at most 122 ppm/K |
-| Start-up from a 20 us ramp at ss_cold (finding R2) | `runs/startup_slow.txt` | the ring settles within 1% of its final 72.3 MHz at 19.6 us of the 20 us ramp, so the row does not stay dead |
-
-The ring sweep ran with mix code 16, before `MIX_NOM` was chosen. At -20 C this changes the row
-current by about 3%, which does not bear on the shape of the sweep.
+| Start-up from a 20 us ramp at ss_cold (finding R2), first ring | `runs/startup_slow.txt` | the ring settled within 1% of its final 72.3 MHz at 19.6 us of the 20 us ramp; not run again with the revised ring |
+| Block benches at the four crossings | `runs/crossings.txt` | CROSSINGS |
+| Two abutted drawn pixels | `runs/plate_pair.txt` | Magic extracts no capacitor between the two plates across the grounded guard, so the two-pixel benches keep the kit's sidewall figure of 0.76 fF |
 
 The crossings of the specification's ranges are corners of `runs/extra.toml`: ss and ff at
 1.08 V and 85 C (`ss_hot_low`, `ff_hot_low`), ss with res bcs at -20 C (`ss_cold_resbcs`) and ff
 with res wcs at 85 C (`ff_hot_reswcs`). `make crossings` runs the shortest bench of each block
-(bias_loop, tia, tuning, startup and channel, the same decks as in CI) once at each of them, and
-writes every figure to `runs/crossings.txt`. A subset runs with, for example,
-`make crossings CROSSINGS=ss_hot_low CROSSING_BENCHES="bias_loop tia"`, and the file holds only
-that subset until the revised ring is in.
+(bias_loop, tia, tuning, startup and channel, the same decks as in CI) once at each of them, side
+by side, and writes every figure to `runs/crossings.txt`.
+
+## The drawn pixel
+
+The pixel (ring, column source and a 40 um TopMetal2 plate with its slit and a grounded guard, on
+a 50 um pitch) is drawn by `layout/pixel.py` from the schematic, with `make gds` (the GDS is built,
+never committed). The script places the devices by stage in three bands, with the starving
+devices in one orientation between dummies, and routes each net over its pins only.
+`signoff run signoff/pixel.toml` passes DRC and LVS, extracts capacitance, and judges the
+specification's slope row on the drawn pixel alone (`pixel_slope`, its row current from the
+bench). A planted layout fault (`tests/faults/gate_via_spacing.patch`) must fail drc.
+
+| Net | Extracted wiring | Largest couplings |
+|---|---|---|
+| electrode | 23.2 fF | vss 13.2, vdd 3.0, vp 1.4 fF |
+| x1, x3, x4, x5 | 7.2, 5.3, 7.4 and 5.3 fF | vss, vdd and vp, under 1 fF to any other ring node |
+
+These figures are from `signoff extract signoff/pixel.toml pixel` on the current draw. The
+electrode's 23.2 fF is over the plan's 18 fF budget, and the schematic's plate load carries 23 fF. `doc/pixel_layout.png`
+shows the layout.
 
 ## Substitutions and open items
 

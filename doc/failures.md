@@ -17,11 +17,11 @@ more headroom.
 **Ratio switch leakage.** Drain switches of L = 0.13 um leak 3.1 nA/um at ff_hot, an estimated
 0.6 LSB at ratio code 1. They were lengthened to 0.5 um (0.32 nA/um).
 
-**vp copy error.** The NMOS that copies I_D from vn into the vp diode sees vp across it, not vn,
-and the lv NMOS has an Early voltage near 3 V, so the vp current came out 10% high at tt. A
-cascode does not fit at ratio 127 and ss_cold (vp 0.37 V, vn 0.52 V). The copy device was narrowed
-from 4 um to 3.7 um, which centres the ratio at tt (1.007). It stays 0.94 at ss_cold and 1.05 at
-ff_hot, and the drift runs carry that rest.
+**vp copy error.** The NMOS that copies I_D from vn into the vp diode saw vp across it, not vn,
+and the lv NMOS has an Early voltage near 3 V, so the vp current came out 10% high at tt. In the
+first channel the copy device was narrowed to 3.7 um, which centred the ratio at tt. With the
+revised ring this copy turned out to be the main supply term in the drift (next entries), and it
+is now cascoded.
 
 **Bank TC moves between resistor corners.** rsil and rhigh spread differently, so at mid codes the
 bank's TC moves by +173 ppm/K at res bcs and -118 ppm/K at res wcs, against a 150 ppm/K line in
@@ -29,11 +29,36 @@ the drift budget (about 1.0% of drift at 85 C instead of 0.9%). The complementar
 change this, because it follows from the two sheet spreads. It is left to the drift row, which
 is measured at every corner.
 
-**Drift moves with the supply (open).** Trimmed to 80 MHz at 27 C and 1.20 V with `MIX_NOM` = 10,
-the row at tt stays within 0.84% at 1.20 V, but rises with temperature at 1.08 V (3.16%) and falls
-at 1.32 V (2.39%), so the row's own TC moves by about 800 ppm/K across the supply range. At
-ss_cold and 1.08 V the deviation is 5.39%, and at ff_hot and 1.32 V 4.63%. A single mix code can
-only centre this, and the minimax over the nine drift runs is still to be done. It stays open.
+**Drift moved with the supply.** In the first channel, trimmed to 80 MHz at 27 C and 1.20 V with
+`MIX_NOM` = 10, the row's TC moved by about 800 ppm/K across the supply range (3.16% at tt and
+1.08 V, 5.39% at ss_cold and 1.08 V, 4.63% at ff_hot and 1.32 V). The ring was the larger part of
+this, and it was redesigned (Pixel, below).
+
+**The vp copy's TC followed the supply.** With the revised ring, a drift run at tt
+(`signoff sim signoff/wicapring.toml drift --corner tt`, `MIX_NOM` = 10, before the cascode) gave
+0.97, 1.80 and 2.52% at 1.08, 1.20 and 1.32 V, with the row's TC at about -90, -243 and -380 ppm/K.
+The ring alone on an ideal current moves by only 20 to 50 ppm/K across the supply (ring study). A
+DC run of the bias network (scratch deck, tt, code 29) showed the vp copy's ratio with a TC of
++450 ppm/K at 1.08 V and +225 ppm/K at 1.32 V, because the copy's V_DS is vp, which follows vdd.
+Longer copies at the same W/L changed the ratio by up to 3x through the lv NMOS's short-channel
+effects, and a self-cascode took the ratio to 0.63 with +700 ppm/K. The copy is now cascoded,
+with the cascode's gate from a diode stacked on the vn diode, so the copy's drain sits at vn. In
+the same DC run the ratio's TC then moved by 51 ppm/K across the supply instead of 225.
+
+**Choosing `MIX_NOM`.** Each attempt is a drift run at the nine process and supply points
+(`signoff sim signoff/wicapring.toml drift --corner C` at tt, ss_cold and ff_hot), trimmed to
+80 MHz at 27 C and 1.20 V.
+
+| Attempt | Design | `MIX_NOM` | tt 1.08 / 1.20 / 1.32 V | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|---|
+| 1 | revised ring, plain vp copy | 10 (+123 ppm/K) | 0.97 / 1.80 / 2.52% | not run | not run | 2.52% at tt |
+| 2 | revised ring, cascoded vp copy | 6 (-331 ppm/K) | 1.13 / 0.66 / 0.73% | 1.70 / 1.30 / 0.91% | 0.93 / 1.31 / 1.64% | 1.70% |
+
+Code 6 came from attempt 1's TC at 1.20 V less the copy's change. In attempt 2 the deviation
+at ss_cold and 1.08 V is a rise with temperature and the one at ff_hot and 1.32 V a fall, so one
+code step (about 113 ppm/K) moves one of them up by about 0.6 points: to first order, code 5 gives
+about 2.2% at ss_cold and 1.08 V and code 7 about 2.3% at ff_hot and 1.32 V. These two were not
+run. Code 6 is the minimax and holds every die with no rule from the trim.
 
 ## Pixel
 
@@ -55,19 +80,33 @@ whose gate is on vcas.
 **Column switch dropped 150 mV at ss_cold.** The 2 um steering switch was too small for the gate
 drive left at 1.08 V, and it was widened to 4 um.
 
-**tuning_high misses at ss_cold (open).** Code 127 gives 143.0 MHz at 25 fF against 150 MHz. The
-row current is about 15% low there (34.7 uA at code 127), and at ss and 1.08 V the ring runs 20 to
-30% below I/(V C) because each switch needs |Vt| plus its overdrive before it carries I_D.
-Doubling or halving the switches made it worse (130 and 139 MHz in a stand-in ring), and so did
-moving the switches to the rail side. Smaller MIM loads (3.3 um) gave 8% more but break the 1.5x
-rule of finding R1. It stays open.
+**tuning_high missed at ss_cold.** With the first ring, code 127 gave 143.0 MHz at 25 fF against
+150 MHz. The revised ring needs less current for a given frequency, so the ratio LSB first went to
+I_ref/64 for a fine trim near 80 MHz. The tuning bench then gave 176.2 MHz at tt but 140.1 MHz at
+ss_cold (`signoff sim signoff/wicapring.toml tuning --corner ss_cold`), because the trip NMOS needs
+more gate voltage at high current, so f grows slower than I. With a 48-unit master (LSB
+I_ref/48, 2.8% at 80 MHz) the same bench gave 167.7 MHz at ss_cold.
 
-**Slope falls below 400 kHz/fF near 50 fF (open).** With the bias set for 100 MHz at each point,
-the slope bench at tt gave 832, 730, 643, 544 and 431 kHz/fF at 0, 10, 20, 30 and 40 fF (its run
-at tt stopped on the 30-minute limit before 50 fF). A plain f = K/(C0 + C) would give about 540
-at 50 fF. The electrode's series resistance (7.75 kOhm with 50 fF is 0.39 ns, against a stage
-transition near 1 ns at 100 MHz) lets the sensed node cross before C_sen has followed, so each
-added fF counts for less as C_sen grows (finding R11). It stays open.
+**Slope fell below 400 kHz/fF near 50 fF.** The first ring gave 332 kHz/fF at tt at 50 fF,
+because the electrode's series resistance (7.75 kOhm) made the sensed node cross before C_sen
+had followed, on both of its slow edges. The ring was redesigned: each slow edge now starts from
+vss and ends where the next stage's trip NMOS carries I_D, and the sensed stage resets the
+electrode straight to vss through a buffered detector, so the loss is paid once a period. The
+ring study (`make ring-study`, ring alone on an ideal current, 18 fF plate) gave a least slope of
+466 kHz/fF at 50 fF over the three corners with 4 fF loads, against 212 for single-threshold
+stages everywhere and 438 with 6 fF loads.
+
+**A ring study's trim reported the wrong frequency.** In a first scratch version of the study,
+the trim returned the frequency of its last run together with the next current, so slopes came
+out between 236 and 956 kHz/fF for similar rings. A sweep of f against C_sen at one current
+showed the real curve. The committed study returns the frequency measured at the current it
+returns.
+
+**The drawn pixel's ring nodes carried 31 to 42 fF.** The first draw routed every net on a
+full-width Metal3 track at minimum spacing, so the ring nodes coupled to each other and to the
+buffer (x1 to x5 11.6 fF, x4 to b1 10.5 fF), and pixel_slope read 185 kHz/fF at tt against the
+ring's 4 fF loads. The pixel was redrawn by stage with short tracks (see the README for its
+extracted figures).
 
 **Plate coupling above its budget.** The kit's TopMetal2 sidewall figure
 (227.3/(s + 1.893) aF/um) gives 0.76 fF over 40 um at a 10 um gap, against a 0.5 fF budget. The
