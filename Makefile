@@ -6,7 +6,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all tables test bench gds pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock clean
+.PHONY: all tables test bench gds layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock clean
 
 all: tables test check
 
@@ -24,6 +24,10 @@ bench:
 gds:
 	$(PYTHON) layout/pixel.py
 
+# the layout's picture in the README, doc/pixel_layout.png
+layout-png: gds
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/gds/pixel.gds doc/pixel_layout.png 700
+
 # the drawn pixel's configuration alone
 pixel: gds
 	signoff run signoff/pixel.toml
@@ -35,9 +39,12 @@ plate-pair: gds
 	{ echo "# make plate-pair: signoff extract build/layout_work/plate_pair.toml pixel_pair (Magic, parasitics c)"; \
 	  $(PYTHON) layout/pixel.py --capacitance build/extracted/pixel_pair.spice electrode0 electrode1; } > runs/plate_pair.txt
 
-# every configuration in signoff/, whole; only SIGNOFF PASS is signed off
+# every configuration in signoff/, whole, each run even when one before it fails; only SIGNOFF
+# PASS is signed off
 check: gds
-	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
+	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 ci:
 	bash .ci/run

@@ -167,10 +167,10 @@ file headed by the command that made it.
 | Victim pull through the shared saline for four electrode resets, tt | `runs/ring_pull.txt` | 1022 kHz with the chosen reset, 195 kHz with a reset starved at 8 I_D, 250 kHz with a 0.3 um reset, -2 kHz with a 0.3u/1u reset whose slope is too low |
 | Ring frequency and electrode swing against C_sen, 0 to 60 fF, code 45, three corners | `runs/ring_sweep.txt` | RING_SWEEP |
 | Ring drift at constant current (7.5 uA), three corners at 1.08 and 1.32 V | `runs/ring_drift.txt` | RING_DRIFT |
-| Highest ring frequency (code 127, 0 fF, 1.08 V) for the self-test counter | `runs/counter_clock.txt` | COUNTER_CLOCK |
+| Highest ring frequency (code 127, 0 fF, 1.08 V) for the self-test counter | `runs/counter_clock.txt` | 206.1 MHz at ss_cold, 244.5 MHz at tt and 1.08 V, 267.2 MHz at ff, 1.08 V and 85 C; a ring-clock constraint 20% above the highest is 321 MHz, so the counter's divide-by-4 prescaler needs no change (finding R23) |
 | Bank resistance and TC for every mix code, tt, ss_cold, ff_hot | `runs/rbank_tc.txt` | R0 20.00 kOhm at tt for every code, TC steps at most 122 ppm/K |
 | Start-up from a 20 us ramp at ss_cold (finding R2), first ring | `runs/startup_slow.txt` | the ring settled within 1% of its final 72.3 MHz at 19.6 us of the 20 us ramp; not run again with the revised ring |
-| Block benches at the four crossings | `runs/crossings.txt` | CROSSINGS |
+| Block benches at the four crossings | `runs/crossings.txt` | every row of these benches holds at all four crossings: tuning 3.1 to 8.3 MHz at code 1 and 162.9 to 234.3 MHz at code 127, tone_min 20.1 to 25.5 mV, column margin 127 to 362 mV, TIA 2431 Ohm, 377 MHz and 66.9 deg at worst, bias loop 68.7 deg at worst, startup within 1.02 us in the fundamental mode |
 | Two abutted drawn pixels | `runs/plate_pair.txt` | Magic extracts no capacitor between the two plates across the grounded guard, so the two-pixel benches keep the kit's sidewall figure of 0.76 fF |
 
 The crossings of the specification's ranges are corners of `runs/extra.toml`: ss and ff at
@@ -196,7 +196,7 @@ bench). A planted layout fault (`tests/faults/gate_via_spacing.patch`) must fail
 
 These figures are from `signoff extract signoff/pixel.toml pixel` on the current draw. The
 electrode's 23.2 fF is over the plan's 18 fF budget, and the schematic's plate load carries 23 fF. `doc/pixel_layout.png`
-shows the layout.
+shows the layout (`make layout-png`).
 
 ## Substitutions and open items
 

@@ -108,6 +108,18 @@ buffer (x1 to x5 11.6 fF, x4 to b1 10.5 fF), and pixel_slope read 185 kHz/fF at 
 ring's 4 fF loads. The pixel was redrawn by stage with short tracks (see the README for its
 extracted figures).
 
+**The strong reset pulls the neighbour's victim (open).** The trims of a first crosstalk run
+with the revised ring (`signoff sim signoff/wicapring.toml crosstalk --corner tt`, stopped after
+its trims) showed the 90 MHz victim moved by 1.3 MHz while the stepped neighbour sat about 5 MHz
+above it. The reset edge of the electrode pushes its whole charge through the shared saline
+within a few hundred picoseconds, and the victim's sensed node, which now takes most of the
+period on its one slow edge, is the more sensitive to it. The ring-pull study
+(`make ring-pull`, `runs/ring_pull.txt`, two rings on ideal currents at tt) pulled the victim by
+1022 kHz with the 1 um reset, 195 kHz with a reset starved at 8 I_D, 250 kHz with a 0.3 um reset,
+and under 2 kHz only with a 0.3u/1u reset that leaves the electrode 0.16 V above vss and cuts
+the slope at 50 fF to about 210 kHz/fF (scratch run of the study's functions). The row stays
+open.
+
 **Plate coupling above its budget.** The kit's TopMetal2 sidewall figure
 (227.3/(s + 1.893) aF/um) gives 0.76 fF over 40 um at a 10 um gap, against a 0.5 fF budget. The
 two-pixel benches use 0.76 fF until the pixel is drawn, where a grounded guard between the plates
@@ -164,6 +176,15 @@ settle_us to the whole 3 us record, and `mode_error_pct` gives the reason.
 the 2 us record, so a row below 50 MHz voided the run although the channel worked. The count now
 follows from each ring's first ten periods, with 10% to spare, and ten periods fit down to about
 6 MHz.
+
+**Code 1 ran out of record at ss_cold.** With the revised ring and an LSB of I_ref/64, code 1 is
+0.16 uA, and the tuning bench's 2.6 us after settling did not hold three periods at ss_cold. The
+record now runs to 8 us.
+
+**A zero capacitance stopped the slope bench at ss_cold.** The slope bench's point at 0 fF
+starts its stepped capacitor at exactly zero, and ngspice stopped with 'timestep too small' on
+that capacitor's branch during the supply ramp at ss_cold (it ran at tt and ff_hot). The stepped
+capacitance now never falls below 1 aF, and each step ramps over 1 ns.
 
 **Crosstalk shift mixed with settling.** The crosstalk bench took the step against the first
 window after the ramp of one long transient, so the row's settling entered the shift, and the
