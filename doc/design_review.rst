@@ -150,8 +150,9 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - The plate over a TopMetal1 shield would carry about 29 fF plus about 6 fF to a guard, a
        quarter of the slope.
      - serious
-     - Only low metal under the plate, a grounded TopMetal2 guard, and the 18 fF budget carried on
-       the schematic's electrode.
+     - Only low metal under the plate and a grounded TopMetal2 guard. The drawn pixel still
+       extracts 23.2 fF on the electrode against the 18 fF budget, and the schematic carries
+       23 fF; the excess is listed in ``signoff/pending``.
      - The extraction of the drawn pixel (``signoff run signoff/pixel.toml``); ``pixel_slope``
    * - R15
      - tuning_high read 138.4 MHz at ss_cold, because res wcs cut the row current at code 127.

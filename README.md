@@ -36,49 +36,53 @@ a narrow range.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), printed by
-`signoff run signoff/wicapring.toml` in CI on a clean clone (exceptions are named below the
-table), at the three corners of the
-specification: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs) and
-ff_hot (ff, 1.32 V, 85 C, bcs). Rows not met stand in `signoff/pending`.
+The figures below are printed by `signoff run signoff/wicapring.toml` and
+`signoff run signoff/pixel.toml` in a whole `.ci/run` on a clean clone, at the three corners of
+the specification: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs)
+and ff_hot (ff, 1.32 V, 85 C, bcs). The channel's rows run on the schematic, with the plate's
+extracted 23 fF as a wire load; pixel_slope runs on the drawn pixel's extraction. Rows not met
+stand in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| tuning_low, f at code 1, 25 fF | <= 15 MHz | 2.16 | 1.79 | 2.60 | met |
-| tuning_high, f at code 127, 25 fF | >= 150 MHz | 206.6 | 138.4 | 270.5 | missed at ss_cold |
-| slope, least df/dC over 0 to 50 fF at 100 MHz | >= 400 kHz/fF | 332 | 395 | 360 | missed, at 50 fF |
-| drift, trimmed 80 MHz pixel, -20 to 85 C | <= 3% | 3.16 | 5.39 at 1.08 V | 4.63 | missed |
-| f0_sigma, two pixels on one bias, 30 samples | <= 2% | 0.56 | | | met |
-| crosstalk, 90 MHz victim, neighbour steps 25 fF | <= 100 kHz | 23.1 | 13.3 | 60.7 | met |
-| tia_gain | >= 2000 Ohm | 2724 | 3003 | 2446 | met |
-| tia_bandwidth | >= 250 MHz | 439 | 421 | 450 | met |
-| tia_phase_margin | >= 55 deg | 69.5 | 68.2 | 71.4 | met |
-| power, one pixel at 99.6 MHz, TIA, tap selected | <= 3.5 mW | 1.07 | | | met |
-| channel_typ and channel, smaller tone at the output | >= 10 mV | 31.2 | 32.7 | 29.5 | met |
-| bias_loop_pm, worst of 32 mix codes | >= 55 deg | 73.5 | 77.0 | 68.9 | met |
-| startup, settle from a 1 us ramp | <= 2 us | 1.00 | 0.96 | 1.00 | met |
-| model_error, counter, flow rows | | | | | not built |
-| jitter (stretch) | <= 5 ps | | | | not built |
+| Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| tuning_low, f at code 1, 25 fF | <= 15 MHz | schematic | 4.21 | 3.09 | 8.09 | met |
+| tuning_high, f at code 127, 25 fF | >= 150 MHz | schematic | 217.3 | 174.1 | 250.8 | met |
+| slope, least df/dC over 0 to 50 fF at 100 MHz | >= 400 kHz/fF | schematic | 507.6 | 525.8 | 476.8 | met |
+| pixel_slope, the same on the drawn pixel alone | >= 400 kHz/fF | extracted | 424.7 | 430.8 | 397.6 | missed at ff_hot |
+| drift, trimmed 80 MHz pixel, -20 to 85 C, worst of 1.08, 1.20, 1.32 V | <= 3% | schematic | 1.20 | 1.82 | 1.38 | met |
+| f0_sigma, two pixels on one bias, 30 samples | <= 2% | schematic | 0.54 | | | met |
+| crosstalk, 90 MHz victim, neighbour steps 25 fF either way | <= 100 kHz | schematic | see below | 1417 | see below | missed |
+| tia_gain | >= 2000 Ohm | schematic | 2724 | 3003 | 2446 | met |
+| tia_bandwidth | >= 250 MHz | schematic | 439 | 421 | 450 | met |
+| tia_phase_margin | >= 55 deg | schematic | 69.5 | 68.2 | 71.4 | met |
+| power, one pixel near 100 MHz, TIA, tap selected | <= 3.5 mW | schematic | 1.08 | | | met |
+| channel_typ and channel, smaller tone at the output | >= 10 mV | schematic | 21.5 | 22.8 | 19.3 | met |
+| bias_loop_pm, worst of 32 mix codes | >= 55 deg | schematic | 73.5 | 77.0 | 68.8 | met |
+| startup, settle from a 1 us ramp | <= 2 us | schematic | 1.01 | 1.02 | 1.00 | met |
+| model_error, counter, flow rows | | | | | | not built |
+| jitter (stretch) | <= 5 ps | | | | | not built |
+
+The drift row's nine points are 1.20, 0.81 and 0.55% at tt (1.08, 1.20 and 1.32 V), 1.82, 1.34
+and 1.04% at ss_cold, and 0.69, 1.06 and 1.38% at ff_hot.
 
 Other figures of the same run: the channel's column margin over the column source's saturation
-voltage is 245, 360 and 152 mV, with the rings at 71.7 and 95.8 MHz at tt; the TIA draws 0.92 mW
-at tt and holds its input at 571 mV (559 mV with 40 uA drawn from the column); the reference
-loop's DC gain is at least 66.9 dB. The drift row runs at 1.08, 1.20 and 1.32 V at each corner,
-and the table gives the worst of the three (tt: 3.16, 0.84 and 2.39%; ff_hot: 2.24, 3.91 and
-4.63%). The ss_cold figure is from `signoff sim signoff/wicapring.toml drift --corner ss_cold
---at vdd=1.08`, run after the bench's first windows were widened for the slow corner, and so
-is the crosstalk figure at ss_cold (`signoff sim signoff/wicapring.toml crosstalk --corner
-ss_cold`). That run also printed a no-step floor of 10.5 kHz and a near case, with the stepped
-neighbour 1.04 MHz from the victim, in which the victim moved by 76.5 kHz. At tt and ff_hot the
-floors were 9.9 and 0.9 kHz.
+voltage is 246, 361 and 152 mV, the power run's ring ran at 106.9 MHz, and every startup ended in
+the fundamental mode (its reference run agrees within 0.01%).
 
-The last whole CI run on a clean clone took 86 minutes of wall time on 8 cores, faults included,
-against an aim of 30 minutes. Its crosstalk runs at tt and ff_hot were ended by a 30-minute limit
-inside the bench, which has since been removed, so the crosstalk figures at tt and ff_hot in the
-table come from the CI run before it (the same benches with narrower first trim windows), and a
-whole run is expected to take about 90 minutes. Every other row of that run matched the table. The
-trim benches (drift, slope, crosstalk) take most of it, because one microsecond of a row with its
-bias network costs about two CPU-minutes in ngspice with the kit's PSP models.
+At ss_cold the crosstalk bench gave 1417 kHz for the step up and 476 kHz for the step down, with a
+no-step floor of 3.1 kHz, and its near case (0.16 MHz apart) moved the victim by 854 kHz. Its
+runs at tt and ff_hot were still running when this page was last written, so their figures are
+not in the table. The same run's trim steps (coarse, 12 periods) already showed the stepped
+neighbour locked to the victim at tt and pulling it by 352 kHz at ff_hot, and the stepped
+neighbour lands 2 to 8 MHz from the victim in the row with its bias network, against 5.7 MHz for
+the ring alone on ideal currents (`runs/ring_pull.txt`).
+
+That whole `.ci/run` on a clean clone started at the drawn pixel's configuration and had run for
+76 minutes, with the crosstalk bench at tt and ff_hot still running, when this page was last
+written; for part of that time the machine also ran the recorded crossings and ring sweep. So the
+CI wall time of the revised channel is not yet measured, and it is above the 45-minute budget.
+The crosstalk bench (two trims, then four 100-cycle cases of two rows side by side at each
+corner) is its longest part.
 
 ## Running it
 
@@ -95,8 +99,10 @@ The project needs the sign-off command `signoff`, installed on this machine, wit
 the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every
 corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 all that failed is listed in `signoff/pending`, which CI prints. CI (`.ci/run`) installs `make`
-and a Python environment with pinned numpy and pytest, builds the sizing tables, and then runs
-`make test check`.
+and a Python environment with pinned numpy, pytest and gdstk, builds the sizing tables, and then
+runs `make test check`, which draws the pixel (`make gds`, KLayout's PCells through
+`$PYTHON_EXE`) and runs `signoff run` on every configuration in `signoff/`: the channel
+(`wicapring.toml`, kind models) and the drawn pixel (`pixel.toml`, kind analog).
 
 Other targets: `make tables` writes gm/ID and starved-stage delay tables to `build/tables/`,
 `make bench BENCH=tia CORNER=ss_cold` runs one bench at one corner, `make recorded` repeats
@@ -165,8 +171,8 @@ file headed by the command that made it.
 |---|---|---|
 | Ring topology study, each candidate alone on an ideal row current, 18 fF plate, three corners | `runs/ring_study.txt` | least slope at 50 fF 466 kHz/fF with 4 fF loads (438 with 6 fF, 212 for single-threshold stages everywhere); the 110 MHz neighbour stepped to 50 fF lands at 94.8 MHz or more; TC at constant current -214 to -304 ppm/K over the nine points |
 | Victim pull through the shared saline for four electrode resets, tt | `runs/ring_pull.txt` | 1022 kHz with the chosen reset, 195 kHz with a reset starved at 8 I_D, 250 kHz with a 0.3 um reset, -2 kHz with a 0.3u/1u reset whose slope is too low |
-| Ring frequency and electrode swing against C_sen, 0 to 60 fF, code 45, three corners | `runs/ring_sweep.txt` | RING_SWEEP |
-| Ring drift at constant current (7.5 uA), three corners at 1.08 and 1.32 V | `runs/ring_drift.txt` | RING_DRIFT |
+| Ring frequency and electrode swing against C_sen, 0 to 60 fF, code 45, three corners | `runs/ring_sweep.txt` | at tt 128.5 MHz at 0 fF to 88.5 MHz at 60 fF, local slope 994 to 442 kHz/fF at this fixed bias; the electrode resets to within 7.6 mV of vss at every point and rises to 0.91 to 1.18 V; ss_cold and ff_hot in the file |
+| Ring drift at constant current (7.5 uA), three corners at 1.08 and 1.32 V | `runs/ring_drift.txt` | -273 and -350 ppm/K at tt, -234 and -302 at ss, -352 and -429 at ff (1.08 and 1.32 V), a band of 195 ppm/K over the six points, which the mix code and the mirror's own TC centre |
 | Highest ring frequency (code 127, 0 fF, 1.08 V) for the self-test counter | `runs/counter_clock.txt` | 206.1 MHz at ss_cold, 244.5 MHz at tt and 1.08 V, 267.2 MHz at ff, 1.08 V and 85 C; a ring-clock constraint 20% above the highest is 321 MHz, so the counter's divide-by-4 prescaler needs no change (finding R23) |
 | Bank resistance and TC for every mix code, tt, ss_cold, ff_hot | `runs/rbank_tc.txt` | R0 20.00 kOhm at tt for every code, TC steps at most 122 ppm/K |
 | Start-up from a 20 us ramp at ss_cold (finding R2), first ring | `runs/startup_slow.txt` | the ring settled within 1% of its final 72.3 MHz at 19.6 us of the 20 us ramp; not run again with the revised ring |
