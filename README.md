@@ -51,7 +51,7 @@ stand in `signoff/pending`.
 | pixel_slope, the same on the drawn pixel alone | >= 400 kHz/fF | extracted | 424.7 | 430.8 | 397.6 | missed at ff_hot |
 | drift, trimmed 80 MHz pixel, -20 to 85 C, worst of 1.08, 1.20, 1.32 V | <= 3% | schematic | 1.20 | 1.82 | 1.38 | met |
 | f0_sigma, two pixels on one bias, 30 samples | <= 2% | schematic | 0.54 | | | met |
-| crosstalk, 90 MHz victim, neighbour steps 25 fF either way | <= 100 kHz | schematic | see below | 1417 | see below | missed |
+| crosstalk, 90 MHz victim, neighbour steps 25 fF either way | <= 100 kHz | schematic | 3589 | 1417 | 133 | missed |
 | tia_gain | >= 2000 Ohm | schematic | 2724 | 3003 | 2446 | met |
 | tia_bandwidth | >= 250 MHz | schematic | 439 | 421 | 450 | met |
 | tia_phase_margin | >= 55 deg | schematic | 69.5 | 68.2 | 71.4 | met |
@@ -69,20 +69,18 @@ Other figures of the same run: the channel's column margin over the column sourc
 voltage is 246, 361 and 152 mV, the power run's ring ran at 106.9 MHz, and every startup ended in
 the fundamental mode (its reference run agrees within 0.01%).
 
-At ss_cold the crosstalk bench gave 1417 kHz for the step up and 476 kHz for the step down, with a
-no-step floor of 3.1 kHz, and its near case (0.16 MHz apart) moved the victim by 854 kHz. Its
-runs at tt and ff_hot were still running when this page was last written, so their figures are
-not in the table. The same run's trim steps (coarse, 12 periods) already showed the stepped
-neighbour locked to the victim at tt and pulling it by 352 kHz at ff_hot, and the stepped
-neighbour lands 2 to 8 MHz from the victim in the row with its bias network, against 5.7 MHz for
-the ring alone on ideal currents (`runs/ring_pull.txt`).
+The crosstalk row takes the worse of the step up and the step down. The step up moved the victim
+by 3589, 1417 and 35 kHz at tt, ss_cold and ff_hot, the step down by 43, 476 and 133 kHz, with
+no-step floors of 37, 3 and 15 kHz; at tt the stepped neighbour locks to the victim. The near
+cases (0.05 to 0.16 MHz apart) moved the victim by 491 to 854 kHz. In the row with its bias
+network the stepped neighbour lands 2 to 8 MHz from the victim, against 5.7 MHz for the ring alone
+on ideal currents (`runs/ring_pull.txt`).
 
-That whole `.ci/run` on a clean clone started at the drawn pixel's configuration and had run for
-76 minutes, with the crosstalk bench at tt and ff_hot still running, when this page was last
-written; for part of that time the machine also ran the recorded crossings and ring sweep. So the
-CI wall time of the revised channel is not yet measured, and it is above the 45-minute budget.
-The crosstalk bench (two trims, then four 100-cycle cases of two rows side by side at each
-corner) is its longest part.
+In that whole `.ci/run` on a clean clone the drawn pixel's configuration took about 11 minutes,
+and the channel's spec checks 4210 s (70 minutes), with the crosstalk bench the longest part (two
+trims, then four 100-cycle cases of two rows side by side at each corner). For part of that time
+the machine also ran the recorded crossings and ring sweep. The CI wall time is therefore about
+85 minutes, well above the 45-minute budget.
 
 ## Running it
 
