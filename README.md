@@ -76,11 +76,11 @@ cases (0.05 to 0.16 MHz apart) moved the victim by 491 to 854 kHz. In the row wi
 network the stepped neighbour lands 2 to 8 MHz from the victim, against 5.7 MHz for the ring alone
 on ideal currents (`runs/ring_pull.txt`).
 
-In that whole `.ci/run` on a clean clone the drawn pixel's configuration took about 11 minutes,
-and the channel's spec checks 4210 s (70 minutes), with the crosstalk bench the longest part (two
-trims, then four 100-cycle cases of two rows side by side at each corner). For part of that time
-the machine also ran the recorded crossings and ring sweep. The CI wall time is therefore about
-85 minutes, well above the 45-minute budget.
+That whole `.ci/run` on a clean clone (empty HOME) ended SIGNOFF OPEN for both configurations
+and printed a CI wall time of 4914 s (82 minutes) on 8 cores, well above the 45-minute budget.
+The channel's spec checks took 4210 s of it, with the crosstalk bench the longest part (two trims,
+then four 100-cycle cases of two rows side by side at each corner). For part of that time the
+machine also ran the recorded crossings and ring sweep.
 
 ## Running it
 
