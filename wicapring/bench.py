@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("spice/bias.spice", "spice/pixel.spice", "spice/wicapring.spice")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
-# Resistor mix for every die, chosen from the drift runs at tt (README, resistor mix)
+# Resistor mix for every die, the minimax over the nine drift runs (doc/failures.md, choosing MIX_NOM)
 MIX_NOM = 6
 RATIO_MAX = 127
 RATIO_BITS = 7
