@@ -6,9 +6,9 @@
 XPASS master gate src vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * master, 48 units
-* Unit w 1u l 2u carries I_ref/48, so the ratio outputs give code/48 of I_ref. The ring runs
-* at about 7.5 uA for 80 MHz (the drift bench trims to code 32 at tt, 43 at ss and 23 at ff), and code 127 gives 26 uA, which
-* the ring needs for 150 MHz at ss_cold with res wcs (140 MHz with a 64-unit master).
+* Unit w 1u l 2u carries I_ref/48, so the ratio outputs give code/48 of I_ref. An 80 MHz
+* pixel trims to code 32 at tt, 43 at ss and 23 at ff (drift bench), and code 127 gives 26 uA,
+* which the ring needs for 150 MHz at ss_cold with res wcs (140 MHz with a 64-unit master).
 XPM master master vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=48 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * ratio outputs
