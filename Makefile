@@ -6,7 +6,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all tables test bench gds layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock clean
+.PHONY: all tables test bench gds layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset clean
 
 all: tables test check
 
@@ -39,11 +39,19 @@ plate-pair: gds
 	{ echo "# make plate-pair: signoff extract build/layout_work/plate_pair.toml pixel_pair (Magic, parasitics c)"; \
 	  $(PYTHON) layout/pixel.py --capacitance build/extracted/pixel_pair.spice electrode0 electrode1; } > runs/plate_pair.txt
 
-# every configuration in signoff/, whole, each run even when one before it fails; only SIGNOFF
-# PASS is signed off
+# every configuration in signoff/, whole and side by side, each printed when all have ended; only
+# SIGNOFF PASS is signed off
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: gds
-	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  signoff run $$config || status=1; \
+	mkdir -p build/check
+	for config in $(CONFIGS); do \
+	  { signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1; \
+	    echo $$? > build/check/$$(basename $$config .toml).status; } & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 ci:
@@ -61,6 +69,22 @@ ring-pull:
 
 PULL_CANDIDATES := reset_4ff reset_4ff_starved8 reset_4ff_0p3u reset_4ff_0p3u_1u
 
+# the electrode's reset and the ring's loads against slope and pull, with the drawn pixel's plate and
+# wiring, at the three corners; about 7 CPU-hours
+RESET_CANDIDATES := drawn starved8 starved4_hold6 starved4_hold12 starved3_hold12
+LOAD_CANDIDATES := drawn_6ff drawn_0p3u drawn_6ff_0p3u drawn_6ff_0p5u
+ring-reset:
+	{ echo "# $(PYTHON) tools/ring_study.py --candidates $(RESET_CANDIDATES), schematic, ideal row currents"; \
+	  $(PYTHON) tools/ring_study.py --candidates $(RESET_CANDIDATES); \
+	  echo "# $(PYTHON) tools/ring_study.py --pull --corners tt ss_cold ff_hot --candidates $(RESET_CANDIDATES)"; \
+	  $(PYTHON) tools/ring_study.py --pull --corners tt ss_cold ff_hot --candidates $(RESET_CANDIDATES); \
+	  echo "# $(PYTHON) tools/ring_study.py --no-tc --candidates $(LOAD_CANDIDATES), schematic, ideal row currents"; \
+	  $(PYTHON) tools/ring_study.py --no-tc --candidates $(LOAD_CANDIDATES); \
+	  echo "# $(PYTHON) tools/ring_study.py --pull --corners tt ss_cold ff_hot --candidates $(LOAD_CANDIDATES)"; \
+	  $(PYTHON) tools/ring_study.py --pull --corners tt ss_cold ff_hot --candidates $(LOAD_CANDIDATES); \
+	} > runs/ring_reset.txt.new
+	mv runs/ring_reset.txt.new runs/ring_reset.txt
+
 ring-study:
 	{ echo "# $(PYTHON) tools/ring_study.py, schematic, ideal row current, ideal loads"; \
 	  $(PYTHON) tools/ring_study.py; } > runs/ring_study.txt.new
@@ -68,7 +92,7 @@ ring-study:
 
 define record
 	signoff sim $(EXTRA) $(1) --corner $(2)
-	{ echo "# signoff sim $(EXTRA) $(1) --corner $(2), schematic"; \
+	{ echo "# signoff sim $(EXTRA) $(1) --corner $(2), pixel extracted"; \
 	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/extra.sim.$(1)/spec/$(1)/$(2)/run.log; } >> runs/$(1).txt
 endef
 
@@ -83,11 +107,11 @@ counter-clock:
 	rm -f runs/counter_clock.txt
 	set -e; for corner in ss_cold ff_hot_low; do \
 	  signoff sim $(EXTRA) ring_max --corner $$corner; \
-	  { echo "# signoff sim $(EXTRA) ring_max --corner $$corner, schematic"; \
+	  { echo "# signoff sim $(EXTRA) ring_max --corner $$corner, pixel extracted"; \
 	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/extra.sim.ring_max/spec/ring_max/$$corner/run.log; } >> runs/counter_clock.txt; \
 	done
 	signoff sim $(EXTRA) ring_max --corner tt --at vdd=1.08
-	{ echo "# signoff sim $(EXTRA) ring_max --corner tt --at vdd=1.08, schematic"; \
+	{ echo "# signoff sim $(EXTRA) ring_max --corner tt --at vdd=1.08, pixel extracted"; \
 	  grep -hE '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/extra.sim.ring_max/spec/ring_max/tt*/run.log; } >> runs/counter_clock.txt
 
 ring-drift:
@@ -122,9 +146,29 @@ crossings:
 	done; done; wait
 	set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  folder=build/signoff/crossing.$$bench.$$corner/spec/$$bench/$$corner; \
-	  { echo "# signoff sim $(EXTRA) $$bench --corner $$corner, schematic"; \
+	  { echo "# signoff sim $(EXTRA) $$bench --corner $$corner, pixel extracted"; \
 	    cat $$folder/run.log $$(ls $$folder/post.log 2>/dev/null) | grep -E '^[A-Za-z_][A-Za-z0-9_]* = '; } >> runs/crossings.txt; \
 	done; done
+
+# the crosstalk bench's floor and near cases, at the three corners
+crosstalk-cases:
+	rm -f runs/crosstalk_cases.txt
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(EXTRA) crosstalk_cases --corner $$corner --out build/signoff/crosstalk_cases.$$corner > /dev/null & \
+	done; wait
+	set -e; for corner in tt ss_cold ff_hot; do \
+	  { echo "# signoff sim $(EXTRA) crosstalk_cases --corner $$corner, pixel extracted"; \
+	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/crosstalk_cases.$$corner/spec/crosstalk_cases/$$corner/command.log; \
+	  } >> runs/crosstalk_cases.txt; \
+	done
+
+# the drift bench on ten fixed-seed mismatch samples at tt and 1.20 V
+drift-mismatch:
+	signoff sim $(EXTRA) drift_mismatch --corner tt --samples 10 --out build/signoff/drift_mismatch > /dev/null
+	{ echo "# signoff sim $(EXTRA) drift_mismatch --corner tt --samples 10, pixel extracted"; \
+	  for folder in build/signoff/drift_mismatch/spec/drift_mismatch/*/; do \
+	    grep -E '^drift_pct = ' $$folder/command.log | sed "s/^/$$(basename $$folder) /"; \
+	  done; } > runs/drift_mismatch.txt
 
 clean:
 	rm -rf build spec

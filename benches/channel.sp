@@ -64,7 +64,7 @@ csen1 electrode1 surface1 {c1}
 cdl1 surface1 layer1 160p
 rspread1 layer1 solution 5.5k
 rsolution solution 0 2.2k
-* plate to plate, kit TopMetal2 sidewall figure at a 10 um gap
+* plate to plate, kit TopMetal2 sidewall figure at a 10 um gap, a bound across the guard
 cplate electrode0 electrode1 0.76f
 
 * Saturation fixture: a spare colsrc on its own ideal supply and column, sharing only the ibias

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Shift of a 90 MHz pixel when the 110 MHz pixel on its column steps by 25 fF either way, with the floor and a near case."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -18,13 +19,19 @@ TRIM_PERIODS = 12
 # The first trim step runs before any frequency is known, so its windows are sized for 60% of
 # the target (ss_cold runs 30 to 40% below tt at the same code).
 SLOWEST = 0.6
+# Codes that the trim found at the specification's corners, where one trim step then confirms
+# them; at other corners the trim starts from FIRST_CODES.
+CORNER_CODES = {"tt": (40, 52), "ss_cold": (53, 69), "ff_hot": (30, 40)}
+KNOWN = 0.75
 SKIP = 100e-9
 CYCLES = 100
 WINDOW = SKIP + 1.08 * CYCLES / (VICTIM_MHZ * 1e6)
 
 # Each case is its own transient: a 25 fF reference window, then the neighbour's capacitance
-# for the second window. The near case runs the neighbour at its near code.
-CASES = (("floor", (25, 25)), ("up", (25, 50)), ("down", (25, 0)), ("near", (25, 50)))
+# for the second window. The near case runs the neighbour at its near code. CI runs the two
+# steps that the row takes; the floor and the near case are a recorded run.
+CASES = {"floor": (25, 25), "up": (25, 50), "down": (25, 0), "near": (25, 50)}
+ROW_CASES = ("up", "down")
 
 
 def deck(codes, neighbour_ff, periods, window, coarse=False):
@@ -45,10 +52,14 @@ def deck(codes, neighbour_ff, periods, window, coarse=False):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cases", nargs="+", choices=list(CASES), default=list(ROW_CASES))
+    chosen = parser.parse_args().cases
     env = Environment()
 
     # trim both rows at once, by proportion; the neighbour also takes its 50 fF step, for the near case
-    codes, expected = list(FIRST_CODES), SLOWEST * VICTIM_MHZ
+    codes = list(CORNER_CODES.get(env.corner, FIRST_CODES))
+    expected = (KNOWN if env.corner in CORNER_CODES else SLOWEST) * VICTIM_MHZ
     for attempt in range(TRIMS):
         window = SKIP + 1.3 * TRIM_PERIODS / (expected * 1e6)
         body, names = deck(codes, [25, 50], TRIM_PERIODS, window, coarse=True)
@@ -62,19 +73,21 @@ def main():
     near_code = ratio_for(trim["victim0_mhz"], trim["neighbour1_mhz"], codes[1])
     print(f"victim_code = {codes[0]}")
     print(f"neighbour_code = {codes[1]}")
-    print(f"near_code = {near_code}")
+    if "near" in chosen:
+        print(f"near_code = {near_code}")
 
     # One transient a case, each from its own supply ramp, side by side. Every shift is taken
     # against the 25 fF window just before the step in the same transient, so that the bias
     # settling after the ramp does not enter it.
     runs = []
-    for case, neighbour_ff in CASES:
+    for case in chosen:
         pair = [codes[0], near_code] if case == "near" else codes
-        runs.append((case, *deck(pair, list(neighbour_ff), CYCLES, WINDOW)))
-    results = dict(zip((case for case, _ in CASES), env.simulate_together(runs)))
+        runs.append((case, *deck(pair, list(CASES[case]), CYCLES, WINDOW)))
+    results = dict(zip(chosen, env.simulate_together(runs)))
 
     shifts = {}
-    for case, neighbour_ff in CASES:
+    for case in chosen:
+        neighbour_ff = CASES[case]
         found = results[case]
         labels = [f"{case}_{neighbour_ff[0]}ff", f"{case}_{neighbour_ff[1]}ff"]
         if neighbour_ff[0] == neighbour_ff[1]:
@@ -84,15 +97,21 @@ def main():
             print(f"neighbour_mhz_{label} = {found[f'neighbour{index}_mhz']:.4f}")
         shifts[case] = abs(found["victim1_mhz"] - found["victim0_mhz"]) * 1e3
 
-    near = results["near"]
-    print(f"near_gap_mhz = {abs(near['neighbour1_mhz'] - near['victim1_mhz']):.4f}")
-    print(f"near_shift_khz = {shifts['near']:.2f}")
-    print(f"shift_up_khz = {shifts['up']:.2f}")
-    print(f"shift_down_khz = {shifts['down']:.2f}")
+    if "near" in chosen:
+        near = results["near"]
+        print(f"near_gap_mhz = {abs(near['neighbour1_mhz'] - near['victim1_mhz']):.4f}")
+        print(f"near_shift_khz = {shifts['near']:.2f}")
+    if "floor" in chosen:
+        print(f"floor_khz = {shifts['floor']:.2f}")
+    for case in ("up", "down"):
+        if case in chosen:
+            found = results[case]
+            print(f"gap_{case}_mhz = {abs(found['neighbour1_mhz'] - found['victim0_mhz']):.4f}")
+            print(f"shift_{case}_khz = {shifts[case]:.2f}")
 
     print(f"transients = {env.runs}")
-    print(f"floor_khz = {shifts['floor']:.2f}")
-    print(f"shift_khz = {max(shifts['up'], shifts['down']):.2f}")
+    if set(ROW_CASES) <= set(chosen):
+        print(f"shift_khz = {max(shifts[case] for case in ROW_CASES):.2f}")
 
 
 if __name__ == "__main__":

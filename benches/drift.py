@@ -20,6 +20,10 @@ PERIODS = 20
 # The first trim step runs before any frequency is known, so its window holds 20 periods at 60% of
 # the target (ss_cold runs 30 to 40% below tt at the same code).
 SLOWEST = 0.6
+# Codes that the trim found at the specification's corners, where one trim step then confirms
+# the code; at other corners the trim starts from FIRST_CODE.
+CORNER_CODES = {"tt": 34, "ss_cold": 45, "ff_hot": 25}
+KNOWN = 0.75
 
 
 def deck(code, level, temps, expected_mhz, coarse=False):
@@ -44,7 +48,8 @@ def main():
     env = Environment()
 
     # trim by proportion at 27 C, 1.20 V
-    code, expected = FIRST_CODE, SLOWEST * TARGET_MHZ
+    code = CORNER_CODES.get(env.corner, FIRST_CODE)
+    expected = (KNOWN if env.corner in CORNER_CODES else SLOWEST) * TARGET_MHZ
     for attempt in range(TRIMS):
         body = "\n".join(deck(code, TRIM_SUPPLY, [TRIM_TEMP], expected, coarse=True))
         found = env.simulate(f"trim{attempt}", body, labels([TRIM_TEMP]))

@@ -62,8 +62,6 @@ Rsel sels sel 1k
 Xbias vref ibias mix0 mix1 mix2 mix3 mix4 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 vp vn vdd vss bias
 XpixelA en_a sel vp vn plate_a col tap ibias vdd vss pixel
 XpixelB en_b sel vp vn plate_b col tap ibias vdd vss pixel
-XwiresA plate_a vss pixel_wires
-XwiresB plate_b vss pixel_wires
 Xtia col out ibias vdd vss tia
 cw_col col vss 1p
 cw_tap tap vss 40f
@@ -77,7 +75,7 @@ Csen_b plate_b s_b 0
 Cdl_b s_b d_b 160p
 Rsol_b d_b bath 5.5k
 Rbath bath 0 2.2k
-* plate to plate, kit TopMetal2 sidewall figure at a 10 um gap
+* plate to plate, kit TopMetal2 sidewall figure at a 10 um gap, a bound across the guard
 Cplates plate_a plate_b 0.76f
 
 .control

@@ -29,7 +29,6 @@ rratio6 0 ratio6 1k
 
 xbias vref ibias mix0 mix1 mix2 mix3 mix4 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 vp vn vdd 0 bias
 xpixel en sel vp vn electrode col tap ibias vdd 0 pixel
-xwires electrode 0 pixel_wires
 xtia col out ibias vdd 0 tia
 cw_col col 0 1p
 cw_tap tap 0 40f

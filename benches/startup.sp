@@ -62,7 +62,6 @@ Rsel sels sel 1k
 * row
 Xbias vref ibias mix0 mix1 mix2 mix3 mix4 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 ratio6 vp vn vdd vss bias
 Xpixel en sel vp vn plate col tap ibias vdd vss pixel
-Xwires plate vss pixel_wires
 Xtia col out ibias vdd vss tia
 cw_col col vss 1p
 cw_tap tap vss 40f

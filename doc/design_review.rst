@@ -150,10 +150,11 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - The plate over a TopMetal1 shield would carry about 29 fF plus about 6 fF to a guard, a
        quarter of the slope.
      - serious
-     - Only low metal under the plate and a grounded TopMetal2 guard. The drawn pixel still
-       extracts 23.2 fF on the electrode against the 18 fF budget, and the schematic carries
-       23 fF; the excess is listed in ``signoff/pending``.
-     - The extraction of the drawn pixel (``signoff run signoff/pixel.toml``); ``pixel_slope``
+     - Only low metal under the plate and a grounded TopMetal2 guard. The drawn pixel extracts
+       21.3 fF on the electrode against the 18 fF budget, and every bench of the channel
+       simulates that extraction; the slope rows hold with it.
+     - The extraction of the drawn pixel (``signoff run signoff/pixel.toml``); ``pixel_slope``;
+       ``slope``
    * - R15
      - tuning_high read 138.4 MHz at ss_cold, because res wcs cut the row current at code 127.
      - moderate
@@ -189,10 +190,13 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - A more sensitive ring moves the stepped 110 MHz neighbour onto the 90 MHz victim, where the
        shared saline locks the pair.
      - serious
-     - The loads on the four other nodes are chosen so that the neighbour stepped from 25 to 50 fF
-       still lands at least 4 MHz above the victim at every corner.
-     - ``make ring-study`` (``landing_mhz``); ``crosstalk`` at every corner (neighbour frequencies
-       and the near case)
+     - The four other nodes carry only their drawn wiring, so that the neighbour stepped from 25 to
+       50 fF still lands at least 4 MHz above the victim at every corner (6.6 to 10 MHz in the
+       reset study). The landing holds, but the electrode's reset still pulls the victim through
+       the saline, and the crosstalk row stays open after three recorded attempts.
+     - ``make ring-study`` and ``make ring-reset`` (``landing_mhz``, ``pull_khz``); ``crosstalk``
+       at every corner (``gap_up_mhz``, ``gap_down_mhz``); ``make crosstalk-cases`` (floor and
+       near case)
    * - R21
      - TopMetal2 is 3 um thick, so two plates at a 10 um gap couple by 0.44 fF through the sidewall
        alone.
@@ -204,8 +208,9 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - CI took 50 minutes before any layout, with one crosstalk transient of 30 CPU-minutes on the
        critical path.
      - moderate
-     - Crosstalk runs four independent transients side by side, and the slope points run side by
-       side.
+     - Crosstalk runs its two steps as independent transients side by side, and its floor and
+       near cases are a recorded run. The slope points run side by side, and the two
+       configurations run side by side.
      - CI wall time, recorded in the README
    * - R23
      - The revised ring's highest frequency (code 127, 0 fF, 1.08 V) may pass the counter's

@@ -557,9 +557,9 @@ def build(name="pixel", labels=True):
     if right > CELL - 0.6:
         raise SystemExit(f"the bands reach {right:.2f} um")
     channel_of = {bottom: 0, ring_n: 1, ring_p: 1}
-    # Ring nodes: the loaded nodes and the electrode, and the nodes that they drive directly.
-    ring_nodes = {device["top"] for device in devices if device["kind"] == "cmim" and device["bottom"] == "vss"
-                  and device["top"] not in POWER} | {"electrode"}
+    # Ring nodes: each one that a starving PMOS charges, and the nodes that they drive directly.
+    ring_nodes = {device["d"] for device in devices if device["kind"] == "pmos" and device["g"] == "vp"
+                  and device["d"] not in POWER}
     critical = ring_nodes | {device["d"] for device in devices if device["kind"] in ("nmos", "pmos")
                              and device["g"] in ring_nodes and device["d"] not in POWER}
 

@@ -49,15 +49,9 @@ XN3 x3 electrode n3 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1
 XN4 x4 x3 n4 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XN5 x5 x4 n5 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* load capacitors
-* The smallest MIM the kit allows (1.14 um) is about 2 fF. The drawn pixel adds 5 to 7.5 fF of
-* wiring on each of these nodes (extracted), so the nodes end near the 8 fF that the ring study's
-* window asks for: about 4 fF of load and 4 fF of devices and wiring. With 4 fF MIMs the drawn
-* pixel's slope at tt was 406 kHz/fF.
-XC1 x1 vss cap_cmim w=1.2u l=1.2u
-XC3 x3 vss cap_cmim w=1.2u l=1.2u
-XC4 x4 vss cap_cmim w=1.2u l=1.2u
-XC5 x5 vss cap_cmim w=1.2u l=1.2u
+* No load capacitors: the drawn wiring puts 5 to 7.5 fF on each of x1, x3, x4 and x5, inside the
+* ring study's window, and even the kit's smallest MIM (about 2 fF) cost the drawn pixel its slope
+* at ff_hot.
 
 * output buffer
 * weak long first inverter, limits crowbar current on the slow ring edge

@@ -10,13 +10,11 @@
 xbias0 vref ibias mix0_0 mix0_1 mix0_2 mix0_3 mix0_4
 + ratio0_0 ratio0_1 ratio0_2 ratio0_3 ratio0_4 ratio0_5 ratio0_6 vp0 vn0 vdd vss bias
 xpixel0 en0 sel0 vp0 vn0 electrode0 col tap ibias vdd vss pixel
-xwires0 electrode0 vss pixel_wires
 
 * row 1
 xbias1 vref ibias mix1_0 mix1_1 mix1_2 mix1_3 mix1_4
 + ratio1_0 ratio1_1 ratio1_2 ratio1_3 ratio1_4 ratio1_5 ratio1_6 vp1 vn1 vdd vss bias
 xpixel1 en1 sel1 vp1 vn1 electrode1 col tap ibias vdd vss pixel
-xwires1 electrode1 vss pixel_wires
 
 * column
 xtia col out ibias vdd vss tia

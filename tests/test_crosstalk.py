@@ -9,9 +9,10 @@ SPEC.loader.exec_module(crosstalk)
 
 
 def test_neighbour_steps_both_ways_from_25ff():
-    steps = {after - before for _, (before, after) in crosstalk.CASES}
+    steps = {after - before for before, after in crosstalk.CASES.values()}
     assert steps >= {25, -25, 0}
-    assert all(before == 25 for _, (before, _) in crosstalk.CASES)
+    assert all(before == 25 for before, _ in crosstalk.CASES.values())
+    assert {after - 25 for after in (crosstalk.CASES[case][1] for case in crosstalk.ROW_CASES)} == {25, -25}
 
 
 def test_step_falls_between_reference_and_stepped_windows():

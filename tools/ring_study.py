@@ -33,6 +33,20 @@ CANDIDATES = {
     "reset_4ff_0p3u": dict(sensed="reset", k=4, load_ff=4, trip=(0.5, 0.5), reset=(0.3, 0.13)),
     "reset_4ff_starved8": dict(sensed="reset", k=4, load_ff=4, trip=(0.5, 0.5), starved_reset=8),
     "reset_4ff_0p3u_1u": dict(sensed="reset", k=4, load_ff=4, trip=(0.5, 0.5), reset=(0.3, 1.0)),
+    # drawn pixel's loads: 2 fF MIM and about 6 fF of wiring a node, 23 fF on the plate
+    "drawn": dict(sensed="reset", k=4, load_ff=8, trip=(0.5, 0.5), plate_ff=23),
+    # starved resets, no MIMs, the hold lengthened on the detector node
+    "drawn_6ff": dict(sensed="reset", k=4, load_ff=6, trip=(0.5, 0.5), plate_ff=23),
+    "drawn_0p3u": dict(sensed="reset", k=4, load_ff=8, trip=(0.5, 0.5), plate_ff=23, reset=(0.3, 0.13)),
+    "drawn_6ff_0p3u": dict(sensed="reset", k=4, load_ff=6, trip=(0.5, 0.5), plate_ff=23, reset=(0.3, 0.13)),
+    "drawn_6ff_0p5u": dict(sensed="reset", k=4, load_ff=6, trip=(0.5, 0.5), plate_ff=23, reset=(0.5, 0.13)),
+    "starved8": dict(sensed="reset", k=4, load_ff=6, trip=(0.5, 0.5), plate_ff=23, starved_reset=8),
+    "starved4_hold6": dict(sensed="reset", k=4, load_ff=6, trip=(0.5, 0.5), plate_ff=23, starved_reset=4,
+                           detect_ff=6),
+    "starved4_hold12": dict(sensed="reset", k=4, load_ff=6, trip=(0.5, 0.5), plate_ff=23, starved_reset=4,
+                            detect_ff=12),
+    "starved3_hold12": dict(sensed="reset", k=4, load_ff=6, trip=(0.5, 0.5), plate_ff=23, starved_reset=3,
+                            detect_ff=12),
 }
 
 
@@ -74,7 +88,9 @@ def ring(candidate):
                       mos(f"NS{stage}", f"n{stage}", "vn", "vss", "vss", "nmos", 4, 1, candidate["k"])]
         if node != "electrode":
             lines.append(f"C{stage} {node} vss {candidate['load_ff']}f")
-    lines.append(f"Cplate electrode vss {PLATE_FF}f")
+    lines.append(f"Cplate electrode vss {candidate.get('plate_ff', PLATE_FF)}f")
+    if candidate.get("detect_ff"):
+        lines.append(f"Cdetect detect vss {candidate['detect_ff']}f")
     lines += [mos("BN1", "b1", "x4", "vss", "vss", "nmos", 0.3, 0.26), mos("BP1", "b1", "x4", "vdd", "vdd", "pmos", 0.6, 0.26),
               mos("BN2", "out", "b1", "vss", "vss", "nmos", 1, 0.13), mos("BP2", "out", "b1", "vdd", "vdd", "pmos", 2, 0.13),
               "Cout out vss 10f"]
@@ -212,12 +228,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--candidates", nargs="*", default=["single_threshold", "reset_6ff", "reset_4ff"])
-    parser.add_argument("--pull", action="store_true", help="victim pull through the shared saline, at tt")
+    parser.add_argument("--pull", action="store_true", help="victim pull through the shared saline")
+    parser.add_argument("--no-tc", action="store_true", help="slope and landing only")
+    parser.add_argument("--corners", nargs="*", default=["tt"], choices=list(CORNERS), help="corners of the pull")
     arguments = parser.parse_args()
 
     if arguments.pull:
         with concurrent.futures.ProcessPoolExecutor(arguments.jobs) as pool:
-            results = [job.result() for job in [pool.submit(pull, name, "tt") for name in arguments.candidates]]
+            results = [job.result() for job in [pool.submit(pull, name, corner)
+                                                       for name in arguments.candidates for corner in arguments.corners]]
         for name, corner, figures in results:
             print(f"# {name}: {CANDIDATES[name]}")
             for key, value in figures.items():
@@ -227,7 +246,7 @@ def main():
     with concurrent.futures.ProcessPoolExecutor(arguments.jobs) as pool:
         jobs = [pool.submit(slope_and_landing, name, corner) for name in arguments.candidates for corner in CORNERS]
         jobs += [pool.submit(temperature_coefficients, name, CORNERS[corner][0])
-                 for name in arguments.candidates for corner in CORNERS]
+                 for name in arguments.candidates for corner in CORNERS if not arguments.no_tc]
         results = [job.result() for job in jobs]
 
     for name in arguments.candidates:
@@ -243,7 +262,8 @@ def main():
                 print(f"{name}_{label} = {value:.4g}")
                 if key.startswith("tc_"):
                     coefficients.append(value)
-        print(f"{name}_tc_band_ppm = {max(coefficients) - min(coefficients):.4g}")
+        if coefficients:
+            print(f"{name}_tc_band_ppm = {max(coefficients) - min(coefficients):.4g}")
         slopes = [value for owner, place, figures in results if owner == name
                   for key, value in figures.items() if key.startswith("slope_")]
         landings = [figures["landing_mhz"] for owner, place, figures in results if owner == name and "landing_mhz" in figures]

@@ -21,7 +21,7 @@ VREF_NOMINAL = 0.20
 VREF_RANGE = (0.18, 0.22)
 
 # Plate to plate at a 10 um gap, from the kit's TopMetal2 sidewall figure (227.3/(s + 1.893) aF/um
-# over 40 um), until two abutted pixels are extracted
+# over 40 um). Two abutted drawn pixels extract none across the guard, so this is kept as a bound.
 PLATE_COUPLING = "0.76f"
 
 
@@ -186,7 +186,6 @@ def row(index, ratio, mix=MIX_NOM, enable=1, select=0):
     ratio_pins = " ".join(f"ratio{index}_{bit}" for bit in range(RATIO_BITS))
     lines.append(f"xbias{index} vref ibias {mix_pins} {ratio_pins} vp{index} vn{index} vdd 0 bias")
     lines.append(f"xpixel{index} en{index}_0 sel{index}_0 vp{index} vn{index} electrode{index} col tap ibias vdd 0 pixel")
-    lines.append(f"xwires{index} electrode{index} 0 pixel_wires")
     return lines
 
 

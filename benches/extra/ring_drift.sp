@@ -34,7 +34,6 @@ Rsel sels sel 1k
 
 * pixel, column held at a typical TIA input level
 Xpixel en sel vp vn plate col tap ibias vdd vss pixel
-Xwires plate vss pixel_wires
 Vcol colhold 0 0.55
 Rcol colhold col 100
 cw_tap tap vss 40f

@@ -37,50 +37,48 @@ a narrow range.
 ## Results
 
 The figures below are printed by `signoff run signoff/wicapring.toml` and
-`signoff run signoff/pixel.toml` in a whole `.ci/run` on a clean clone, at the three corners of
-the specification: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs)
-and ff_hot (ff, 1.32 V, 85 C, bcs). The channel's rows run on the schematic, with the plate's
-extracted 23 fF as a wire load; pixel_slope runs on the drawn pixel's extraction. Rows not met
-stand in `signoff/pending`.
+`signoff run signoff/pixel.toml` on this design, at the three corners of the specification: tt
+(1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V,
+85 C, bcs). Every bench that holds a pixel simulates the drawn pixel's extraction (capacitance
+only, Magic through `signoff`), with the bias network, mirror bank and TIA as schematics; the
+netlist column says which. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| tuning_low, f at code 1, 25 fF | <= 15 MHz | schematic | 4.21 | 3.09 | 8.09 | met |
-| tuning_high, f at code 127, 25 fF | >= 150 MHz | schematic | 217.3 | 174.1 | 250.8 | met |
-| slope, least df/dC over 0 to 50 fF at 100 MHz | >= 400 kHz/fF | schematic | 507.6 | 525.8 | 476.8 | met |
-| pixel_slope, the same on the drawn pixel alone | >= 400 kHz/fF | extracted | 424.7 | 430.8 | 397.6 | missed at ff_hot |
-| drift, trimmed 80 MHz pixel, -20 to 85 C, worst of 1.08, 1.20, 1.32 V | <= 3% | schematic | 1.20 | 1.82 | 1.38 | met |
-| f0_sigma, two pixels on one bias, 30 samples | <= 2% | schematic | 0.54 | | | met |
-| crosstalk, 90 MHz victim, neighbour steps 25 fF either way | <= 100 kHz | schematic | 3589 | 1417 | 133 | missed |
+| tuning_low, f at code 1, 25 fF | <= 15 MHz | pixel extracted | 3.92 | 2.90 | 7.18 | met |
+| tuning_high, f at code 127, 25 fF | >= 150 MHz | pixel extracted | 203.8 | 163.1 | 234.8 | met |
+| slope, least df/dC over 0 to 50 fF at 100 MHz | >= 400 kHz/fF | pixel extracted | 478.0 | 498.4 | 447.2 | met |
+| pixel_slope, the same on the drawn pixel alone | >= 400 kHz/fF | extracted | 481.6 | 497.2 | 453.2 | met |
+| drift, trimmed 80 MHz pixel, -20 to 85 C, worst of 1.08, 1.20, 1.32 V | <= 3% | pixel extracted | 1.04 | 1.67 | 1.75 | met |
+| f0_sigma, two pixels on one bias, 30 samples | <= 2% | pixel extracted | 0.557 | | | met |
+| crosstalk, 90 MHz victim, neighbour steps 25 fF either way | <= 100 kHz | pixel extracted | 538.4 | 481.9 | 527.9 | missed |
 | tia_gain | >= 2000 Ohm | schematic | 2724 | 3003 | 2446 | met |
 | tia_bandwidth | >= 250 MHz | schematic | 439 | 421 | 450 | met |
 | tia_phase_margin | >= 55 deg | schematic | 69.5 | 68.2 | 71.4 | met |
-| power, one pixel near 100 MHz, TIA, tap selected | <= 3.5 mW | schematic | 1.08 | | | met |
-| channel_typ and channel, smaller tone at the output | >= 10 mV | schematic | 21.5 | 22.8 | 19.3 | met |
+| power, one pixel near 100 MHz, TIA, tap selected | <= 3.5 mW | pixel extracted | 1.09 | | | met |
+| channel_typ and channel, smaller tone at the output | >= 10 mV | pixel extracted | 21.5 | 22.8 | 19.2 | met |
 | bias_loop_pm, worst of 32 mix codes | >= 55 deg | schematic | 73.5 | 77.0 | 68.8 | met |
-| startup, settle from a 1 us ramp | <= 2 us | schematic | 1.01 | 1.02 | 1.00 | met |
+| startup, settle from a 1 us ramp | <= 2 us | pixel extracted | 1.01 | 1.01 | 1.00 | met |
 | model_error, counter, flow rows | | | | | | not built |
 | jitter (stretch) | <= 5 ps | | | | | not built |
 
-The drift row's nine points are 1.20, 0.81 and 0.55% at tt (1.08, 1.20 and 1.32 V), 1.82, 1.34
-and 1.04% at ss_cold, and 0.69, 1.06 and 1.38% at ff_hot.
+The drift row's nine points are 1.04, 0.62 and 0.78% at tt (1.08, 1.20 and 1.32 V), 1.67, 1.25
+and 0.87% at ss_cold, and 1.06, 1.45 and 1.75% at ff_hot, with the mix code at `MIX_NOM` = 6 and
+the trim at codes 34, 45 and 25.
 
 Other figures of the same run: the channel's column margin over the column source's saturation
-voltage is 246, 361 and 152 mV, the power run's ring ran at 106.9 MHz, and every startup ended in
-the fundamental mode (its reference run agrees within 0.01%).
+voltage is 270, 376 and 208 mV, the power run's ring ran at 99.5 MHz, and every startup ended in
+the fundamental mode (its reference run agrees within 0.013%).
 
 The crosstalk row takes the worse of the step up and the step down. The step up moved the victim
-by 3589, 1417 and 35 kHz at tt, ss_cold and ff_hot, the step down by 43, 476 and 133 kHz, with
-no-step floors of 37, 3 and 15 kHz; at tt the stepped neighbour locks to the victim. The near
-cases (0.05 to 0.16 MHz apart) moved the victim by 491 to 854 kHz. In the row with its bias
-network the stepped neighbour lands 2 to 8 MHz from the victim, against 5.7 MHz for the ring alone
-on ideal currents (`runs/ring_pull.txt`).
+by 538.4, 481.9 and 527.9 kHz at tt, ss_cold and ff_hot, with the stepped
+neighbour 6.0, 5.6 and 8.1 MHz above it; the step down moved it by
+7.9, 118.4 and 118.4 kHz. The floor and near cases are a recorded run
+(`make crosstalk-cases`, below). The electrode's reset edge pulls the victim through the shared
+saline, and no ring studied holds the slope rows and this row together (`doc/failures.md`, three
+attempts), so the row stays in `signoff/pending` with this best figure.
 
-That whole `.ci/run` on a clean clone (empty HOME) ended SIGNOFF OPEN for both configurations
-and printed a CI wall time of 4914 s (82 minutes) on 8 cores, well above the 45-minute budget.
-The channel's spec checks took 4210 s of it, with the crosstalk bench the longest part (two trims,
-then four 100-cycle cases of two rows side by side at each corner). For part of that time the
-machine also ran the recorded crossings and ring sweep.
+CI_PLACEHOLDER
 
 ## Running it
 
@@ -99,7 +97,7 @@ corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNO
 all that failed is listed in `signoff/pending`, which CI prints. CI (`.ci/run`) installs `make`
 and a Python environment with pinned numpy, pytest and gdstk, builds the sizing tables, and then
 runs `make test check`, which draws the pixel (`make gds`, KLayout's PCells through
-`$PYTHON_EXE`) and runs `signoff run` on every configuration in `signoff/`: the channel
+`$PYTHON_EXE`) and runs `signoff run` on every configuration in `signoff/` side by side: the channel
 (`wicapring.toml`, kind models) and the drawn pixel (`pixel.toml`, kind analog).
 
 Other targets: `make tables` writes gm/ID and starved-stage delay tables to `build/tables/`,
@@ -113,7 +111,7 @@ the runs kept outside CI (below), and `make crossings` runs the block benches at
 | `bias_ota` | `spice/bias_ota.spice` | Two-stage Miller OTA with a PMOS input pair and cascoded second stage, forcing vref on the bank |
 | `bias_rbank` | `spice/bias_rbank.spice` | Complementary rsil and rhigh segments, one bypass switch of each pair on, R0 = 20 kOhm for every `mix` code |
 | `mirror_bank` | `spice/mirror_bank.spice` | Pass NMOS, 48-unit PMOS master at I_ref = vref/R0, binary outputs of code/48 I_ref, `vn` row diode, cascoded copy into the `vp` diode, MIM decoupling |
-| `ring` | `spice/ring.spice` | Five stages, each a starving PMOS at I_D against a trip NMOS (W/L 1) onto a 4 I_D starving NMOS, with a NAND enable in stage 1; the sensed stage resets the electrode to vss through a detector and inverter; 4 fF MIM loads on the other four nodes, buffer and tri-state self-test tap |
+| `ring` | `spice/ring.spice` | Five stages, each a starving PMOS at I_D against a trip NMOS (W/L 1) onto a 4 I_D starving NMOS, with a NAND enable in stage 1; the sensed stage resets the electrode to vss through a detector and inverter; the other four nodes carry only their drawn wiring (3 to 6 fF); buffer and tri-state self-test tap |
 | `colsrc` | `spice/colsrc.spice` | 20 uA cascode NMOS source steered between the column and a dump to vdd |
 | `tia` | `spice/tia.spice` | Current-biased NMOS common-source TIA with an rppd feedback resistor, and the `ibias` master diode |
 
@@ -162,19 +160,23 @@ comes from a run at reltol = 1e-4.
 ## Recorded runs
 
 These runs are kept outside CI and repeated with `make recorded` (and `make ring-study`,
-`make ring-pull`, `make crossings`, `make plate-pair`). Their figures are kept in `runs/`, each
+`make ring-pull`, `make ring-reset`, `make crossings`, `make plate-pair`, `make crosstalk-cases`,
+`make drift-mismatch`). Their figures are kept in `runs/`, each
 file headed by the command that made it.
 
 | Run | File | Result |
 |---|---|---|
 | Ring topology study, each candidate alone on an ideal row current, 18 fF plate, three corners | `runs/ring_study.txt` | least slope at 50 fF 466 kHz/fF with 4 fF loads (438 with 6 fF, 212 for single-threshold stages everywhere); the 110 MHz neighbour stepped to 50 fF lands at 94.8 MHz or more; TC at constant current -214 to -304 ppm/K over the nine points |
 | Victim pull through the shared saline for four electrode resets, tt | `runs/ring_pull.txt` | 1022 kHz with the chosen reset, 195 kHz with a reset starved at 8 I_D, 250 kHz with a 0.3 um reset, -2 kHz with a 0.3u/1u reset whose slope is too low |
-| Ring frequency and electrode swing against C_sen, 0 to 60 fF, code 45, three corners | `runs/ring_sweep.txt` | at tt 128.5 MHz at 0 fF to 88.5 MHz at 60 fF, local slope 994 to 442 kHz/fF at this fixed bias; the electrode resets to within 7.6 mV of vss at every point and rises to 0.91 to 1.18 V; ss_cold and ff_hot in the file |
-| Ring drift at constant current (7.5 uA), three corners at 1.08 and 1.32 V | `runs/ring_drift.txt` | -273 and -350 ppm/K at tt, -234 and -302 at ss, -352 and -429 at ff (1.08 and 1.32 V), a band of 195 ppm/K over the six points, which the mix code and the mirror's own TC centre |
-| Highest ring frequency (code 127, 0 fF, 1.08 V) for the self-test counter | `runs/counter_clock.txt` | 206.1 MHz at ss_cold, 244.5 MHz at tt and 1.08 V, 267.2 MHz at ff, 1.08 V and 85 C; a ring-clock constraint 20% above the highest is 321 MHz, so the counter's divide-by-4 prescaler needs no change (finding R23) |
+| Electrode resets and ring loads with the drawn plate and wiring, slope and pull at the three corners (`make ring-reset`) | `runs/ring_reset.txt` | starved resets pull 30 to 218 kHz at least slopes of 290 to 389 kHz/fF; a 0.3 um reset 27 to 62 kHz at 364; the 1 um reset 88 to 163 kHz with 2 fF MIMs (slope 399) and 269 to 438 kHz without them (slope 422); the stepped neighbour lands 6.6 to 10 MHz from the victim in every case |
+| Ring frequency and electrode swing against C_sen, 0 to 60 fF, code 45, three corners, first revised ring with 2 fF MIM loads, schematic | `runs/ring_sweep.txt` | at tt 128.5 MHz at 0 fF to 88.5 MHz at 60 fF, local slope 994 to 442 kHz/fF at this fixed bias; the electrode resets to within 7.6 mV of vss at every point and rises to 0.91 to 1.18 V; ss_cold and ff_hot in the file |
+| Ring drift at constant current (7.5 uA), three corners at 1.08 and 1.32 V, first revised ring with 2 fF MIM loads, schematic | `runs/ring_drift.txt` | -273 and -350 ppm/K at tt, -234 and -302 at ss, -352 and -429 at ff (1.08 and 1.32 V), a band of 195 ppm/K over the six points, which the mix code and the mirror's own TC centre |
+| Highest ring frequency (code 127, 0 fF, 1.08 V) for the self-test counter, pixel extracted | `runs/counter_clock.txt` | 190.8 MHz at ss_cold, 226.9 MHz at tt and 1.08 V, 249.0 MHz at ff, 1.08 V and 85 C; a ring-clock constraint 20% above the highest is 299 MHz, so the counter's divide-by-4 prescaler needs no change (finding R23) |
+| Crosstalk bench's floor and near cases, three corners, pixel extracted (`make crosstalk-cases`) | `runs/crosstalk_cases.txt` | with no step the victim moved 74.3, 4.8 and 17.3 kHz at tt, ss_cold and ff_hot; with the neighbour at the code that lands it on the victim (0.42, 0.006 and 0.14 MHz apart) it moved 913, 233 and 1011 kHz |
+| Drift bench on ten fixed-seed mismatch samples, tt, 1.20 V, pixel extracted (`make drift-mismatch`) | `runs/drift_mismatch.txt` | 0.55 to 1.67% against the 3% row; the trim took codes 33 to 37, and the samples that needed the higher codes drifted most |
 | Bank resistance and TC for every mix code, tt, ss_cold, ff_hot | `runs/rbank_tc.txt` | R0 20.00 kOhm at tt for every code, TC steps at most 122 ppm/K |
 | Start-up from a 20 us ramp at ss_cold (finding R2), first ring | `runs/startup_slow.txt` | the ring settled within 1% of its final 72.3 MHz at 19.6 us of the 20 us ramp; not run again with the revised ring |
-| Block benches at the four crossings | `runs/crossings.txt` | every row of these benches holds at all four crossings: tuning 3.1 to 8.3 MHz at code 1 and 162.9 to 234.3 MHz at code 127, tone_min 20.1 to 25.5 mV, column margin 127 to 362 mV, TIA 2431 Ohm, 377 MHz and 66.9 deg at worst, bias loop 68.7 deg at worst, startup within 1.02 us in the fundamental mode |
+| Block benches at the four crossings, pixel extracted | `runs/crossings.txt` | every row of these benches holds at all four crossings: tuning 2.97 to 7.50 MHz at code 1 and 153.2 to 220.2 MHz at code 127 (153.2 at ss, 1.08 V, 85 C is the least margin of the tuning row), tone_min 19.9 to 25.6 mV, column margin 152 to 390 mV, TIA 2431 Ohm, 377 MHz and 66.9 deg at worst, bias loop 68.7 deg at worst, startup within 1.02 us in the fundamental mode |
 | Two abutted drawn pixels | `runs/plate_pair.txt` | Magic extracts no capacitor between the two plates across the grounded guard, so the two-pixel benches keep the kit's sidewall figure of 0.76 fF |
 
 The crossings of the specification's ranges are corners of `runs/extra.toml`: ss and ff at
@@ -195,12 +197,15 @@ bench). A planted layout fault (`tests/faults/gate_via_spacing.patch`) must fail
 
 | Net | Extracted wiring | Largest couplings |
 |---|---|---|
-| electrode | 23.2 fF | vss 13.2, vdd 3.0, vp 1.4 fF |
-| x1, x3, x4, x5 | 7.2, 5.3, 7.4 and 5.3 fF | vss, vdd and vp, under 1 fF to any other ring node |
+| electrode | 21.3 fF | vss 12.3, vdd 3.1, vp 1.5 fF |
+| x1, x3, x4, x5 | 5.3, 3.4, 5.7 and 3.3 fF | under 1.4 fF to any one net |
+| detect | 4.5 fF | vss 1.2, vdd 0.9, x1 0.8 fF |
 
-These figures are from `signoff extract signoff/pixel.toml pixel` on the current draw. The
-electrode's 23.2 fF is over the plan's 18 fF budget, and the schematic's plate load carries 23 fF. `doc/pixel_layout.png`
-shows the layout (`make layout-png`).
+These figures are from the extraction that `signoff run signoff/pixel.toml` makes of the current
+draw (`python3 layout/pixel.py --capacitance` on its netlist). The ring's four other nodes carry
+no load capacitor, only this wiring. The electrode's 21.3 fF is over the plan's 18 fF budget, and
+the slope rows hold with it. Every bench of the channel simulates this extraction in place of the
+schematic pixel. `doc/pixel_layout.png` shows the layout (`make layout-png`).
 
 ## Substitutions and open items
 

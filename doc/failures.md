@@ -108,22 +108,47 @@ buffer (x1 to x5 11.6 fF, x4 to b1 10.5 fF), and pixel_slope read 185 kHz/fF at 
 ring's 4 fF loads. The pixel was redrawn by stage with short tracks (see the README for its
 extracted figures).
 
-**The strong reset pulls the neighbour's victim (open).** The trims of a first crosstalk run
-with the revised ring (`signoff sim signoff/wicapring.toml crosstalk --corner tt`, stopped after
-its trims) showed the 90 MHz victim moved by 1.3 MHz while the stepped neighbour sat about 5 MHz
-above it. The reset edge of the electrode pushes its whole charge through the shared saline
-within a few hundred picoseconds, and the victim's sensed node, which now takes most of the
-period on its one slow edge, is the more sensitive to it. The ring-pull study
-(`make ring-pull`, `runs/ring_pull.txt`, two rings on ideal currents at tt) pulled the victim by
-1022 kHz with the 1 um reset, 195 kHz with a reset starved at 8 I_D, 250 kHz with a 0.3 um reset,
-and under 2 kHz only with a 0.3u/1u reset that leaves the electrode 0.16 V above vss and cuts
-the slope at 50 fF to about 210 kHz/fF (scratch run of the study's functions). The row stays
-open.
+**The strong reset pulls the neighbour's victim (open after three attempts).** The trims of a
+first crosstalk run with the revised ring (`signoff sim signoff/wicapring.toml crosstalk --corner
+tt`, stopped after its trims) showed the 90 MHz victim moved by 1.3 MHz while the stepped
+neighbour sat about 5 MHz above it. The ring-pull study (`make ring-pull`, `runs/ring_pull.txt`,
+two rings on ideal currents at tt, 4 fF loads and an 18 fF plate) pulled the victim by 1022 kHz
+with the 1 um reset, 195 kHz with a reset starved at 8 I_D and 250 kHz with a 0.3 um reset.
+
+The cause is the reset edge. It pushes the neighbour's charge C_sen V through the saline within
+the electrode's R_s C_sen (about 0.4 ns), and the 2.2 kOhm that the two plates share turns it
+into a spike that reaches the victim's electrode through the victim's own C_sen. When it lands
+just before the victim's trip, the trip waits until the spike has decayed, by about the spike's
+height over the victim's ramp rate. That delay scales with the ratio of the neighbour's reset
+slew to the victim's ramp slew and not with the swing, so a smaller swing does not help. A slower
+reset helps, but the reset must end within the time that the electrode is held low, and a reset
+that ends late leaves a residual that grows with C_sen and takes the slope with it. Lighter ring
+nodes raise the relative slope, so the stepped neighbour also lands nearer the victim.
+
+Three attempts, each recorded:
+
+1. The revised ring with its 1 um reset and 2 fF MIM loads, schematic pixel: 3589, 1417 and
+   133 kHz at tt, ss_cold and ff_hot in a whole `.ci/run` on a clean clone (the stepped
+   neighbour locked to the victim at tt).
+2. Resets starved at 8, 4 and 3 I_D, the hold lengthened by 6 or 12 fF on the detector node,
+   with the drawn pixel's plate and wiring (`make ring-reset`, `runs/ring_reset.txt`, two rings
+   on ideal currents): pulls of 30 to 218 kHz, but least slopes of 290 to 389 kHz/fF, because the
+   slow reset leaves 20 to 60 mV on the electrode at 50 fF and the longer hold adds time that
+   does not depend on C_sen.
+3. The reset's width and the ring's loads, same study: a 0.3 um reset pulls 27 to 62 kHz with a
+   least slope of 364 kHz/fF; the 1 um reset pulls 88 to 163 kHz with 2 fF MIMs (slope 399) and
+   269 to 438 kHz without them (slope 422). In every case the stepped neighbour lands 6.6 to
+   10 MHz from the victim, beyond the 4 MHz that the first channel needed.
+
+No variant holds both the slope row and the crosstalk row. The pixel keeps the 1 um reset
+without MIM loads, which holds the slope row with the drawn wiring, and the crosstalk row stays
+in `signoff/pending` with its best figure.
 
 **Plate coupling above its budget.** The kit's TopMetal2 sidewall figure
 (227.3/(s + 1.893) aF/um) gives 0.76 fF over 40 um at a 10 um gap, against a 0.5 fF budget. The
-two-pixel benches use 0.76 fF until the pixel is drawn, where a grounded guard between the plates
-is the planned fix.
+two-pixel benches used 0.76 fF until the pixel was drawn with a grounded guard between the plates.
+Magic extracts no capacitance between two abutted drawn plates across that guard
+(`make plate-pair`, `runs/plate_pair.txt`), and the benches keep the 0.76 fF as a bound.
 
 ## TIA
 
