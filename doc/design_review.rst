@@ -192,7 +192,7 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - serious
      - The four other nodes carry only their drawn wiring, so that the neighbour stepped from 25 to
        50 fF still lands at least 4 MHz above the victim at every corner (6.6 to 10 MHz in the
-       reset study). The landing holds, but the electrode's reset still pulls the victim through
+       reset study, 4.9 to 8.1 MHz in the channel). The landing holds, but the electrode's reset still pulls the victim through
        the saline, and the crosstalk row stays open after three recorded attempts.
      - ``make ring-study`` and ``make ring-reset`` (``landing_mhz``, ``pull_khz``); ``crosstalk``
        at every corner (``gap_up_mhz``, ``gap_down_mhz``); ``make crosstalk-cases`` (floor and
@@ -208,9 +208,11 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - CI took 50 minutes before any layout, with one crosstalk transient of 30 CPU-minutes on the
        critical path.
      - moderate
-     - Crosstalk runs its two steps as independent transients side by side, and its floor and
-       near cases are a recorded run. The slope points run side by side, and the two
-       configurations run side by side.
+     - Crosstalk runs its two steps as independent transients side by side, its floor and near
+       cases are a recorded run, and its trims start from the codes found at each corner. The
+       slope points run side by side, and the two configurations run side by side. A whole
+       ``.ci/run`` on a clean clone took 3170 s, still above the 45-minute budget, because the
+       crosstalk row starts after the 30 mismatch samples.
      - CI wall time, recorded in the README
    * - R23
      - The revised ring's highest frequency (code 127, 0 fF, 1.08 V) may pass the counter's

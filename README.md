@@ -37,7 +37,7 @@ a narrow range.
 ## Results
 
 The figures below are printed by `signoff run signoff/wicapring.toml` and
-`signoff run signoff/pixel.toml` on this design, at the three corners of the specification: tt
+`signoff run signoff/pixel.toml` in a whole `.ci/run` on a clean clone, at the three corners of the specification: tt
 (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V,
 85 C, bcs). Every bench that holds a pixel simulates the drawn pixel's extraction (capacitance
 only, Magic through `signoff`), with the bias network, mirror bank and TIA as schematics; the
@@ -49,9 +49,9 @@ netlist column says which. Rows not met stand in `signoff/pending`.
 | tuning_high, f at code 127, 25 fF | >= 150 MHz | pixel extracted | 203.8 | 163.1 | 234.8 | met |
 | slope, least df/dC over 0 to 50 fF at 100 MHz | >= 400 kHz/fF | pixel extracted | 478.0 | 498.4 | 447.2 | met |
 | pixel_slope, the same on the drawn pixel alone | >= 400 kHz/fF | extracted | 481.6 | 497.2 | 453.2 | met |
-| drift, trimmed 80 MHz pixel, -20 to 85 C, worst of 1.08, 1.20, 1.32 V | <= 3% | pixel extracted | 1.04 | 1.67 | 1.75 | met |
+| drift, trimmed 80 MHz pixel, -20 to 85 C, worst of 1.08, 1.20, 1.32 V | <= 3% | pixel extracted | 1.04 | 1.67 | 1.68 | met |
 | f0_sigma, two pixels on one bias, 30 samples | <= 2% | pixel extracted | 0.557 | | | met |
-| crosstalk, 90 MHz victim, neighbour steps 25 fF either way | <= 100 kHz | pixel extracted | 538.4 | 481.9 | 527.9 | missed |
+| crosstalk, 90 MHz victim, neighbour steps 25 fF either way | <= 100 kHz | pixel extracted | 538.4 | 924.4 | 527.9 | missed |
 | tia_gain | >= 2000 Ohm | schematic | 2724 | 3003 | 2446 | met |
 | tia_bandwidth | >= 250 MHz | schematic | 439 | 421 | 450 | met |
 | tia_phase_margin | >= 55 deg | schematic | 69.5 | 68.2 | 71.4 | met |
@@ -63,22 +63,30 @@ netlist column says which. Rows not met stand in `signoff/pending`.
 | jitter (stretch) | <= 5 ps | | | | | not built |
 
 The drift row's nine points are 1.04, 0.62 and 0.78% at tt (1.08, 1.20 and 1.32 V), 1.67, 1.25
-and 0.87% at ss_cold, and 1.06, 1.45 and 1.75% at ff_hot, with the mix code at `MIX_NOM` = 6 and
-the trim at codes 34, 45 and 25.
+and 0.87% at ss_cold, and 0.94, 1.35 and 1.68% at ff_hot, with the mix code at `MIX_NOM` = 6 and
+the trim at codes 34, 45 and 24.
 
 Other figures of the same run: the channel's column margin over the column source's saturation
 voltage is 270, 376 and 208 mV, the power run's ring ran at 99.5 MHz, and every startup ended in
 the fundamental mode (its reference run agrees within 0.013%).
 
 The crosstalk row takes the worse of the step up and the step down. The step up moved the victim
-by 538.4, 481.9 and 527.9 kHz at tt, ss_cold and ff_hot, with the stepped
-neighbour 6.0, 5.6 and 8.1 MHz above it; the step down moved it by
-7.9, 118.4 and 118.4 kHz. The floor and near cases are a recorded run
+by 538.4, 924.4 and 527.9 kHz at tt, ss_cold and ff_hot, with the stepped
+neighbour 6.0, 4.9 and 8.1 MHz above it; the step down moved it by
+7.9, 50.3 and 118.4 kHz. The floor and near cases are a recorded run
 (`make crosstalk-cases`, below). The electrode's reset edge pulls the victim through the shared
 saline, and no ring studied holds the slope rows and this row together (`doc/failures.md`, three
-attempts), so the row stays in `signoff/pending` with this best figure.
+attempts), so the row stays in `signoff/pending` with this best figure. The figure moves with
+where the trim lands: in an earlier `signoff run signoff/wicapring.toml` of the same circuit, whose
+trims started from other codes and left the ss_cold victim at 88.9 MHz (codes 53 and 69) and the stepped neighbour 5.6 MHz above it, the step up moved the victim by
+482 kHz.
 
-CI_PLACEHOLDER
+That whole `.ci/run` on a clean clone (empty HOME) ended with SIGNOFF PASS for the pixel and
+SIGNOFF OPEN for the channel, and printed a CI wall time of 3170 s (53 minutes) on 8 cores, above
+the 45-minute budget. The two configurations run side by side. The crosstalk bench is the
+longest part: its row comes after the 30 mismatch samples in the specification's order, so it
+started 34 minutes into the run and then took 17 minutes (one or two trims, then the two steps
+side by side).
 
 ## Running it
 

@@ -108,6 +108,12 @@ buffer (x1 to x5 11.6 fF, x4 to b1 10.5 fF), and pixel_slope read 185 kHz/fF at 
 ring's 4 fF loads. The pixel was redrawn by stage with short tracks (see the README for its
 extracted figures).
 
+**pixel_slope missed at ff_hot with MIM loads.** With a 2 fF MIM on each of x1, x3, x4 and x5,
+the drawn pixel's ring nodes carried 5.3 to 7.4 fF of wiring on top of the MIMs, and pixel_slope
+read 424.7, 430.8 and 397.6 kHz/fF at tt, ss_cold and ff_hot (whole `.ci/run` on a clean clone).
+The MIMs and their wiring were removed, so the nodes carry 3.3 to 5.7 fF of wiring alone, and
+`signoff run signoff/pixel.toml` gives 481.6, 497.2 and 453.2 kHz/fF on the extraction.
+
 **The strong reset pulls the neighbour's victim (open after three attempts).** The trims of a
 first crosstalk run with the revised ring (`signoff sim signoff/wicapring.toml crosstalk --corner
 tt`, stopped after its trims) showed the 90 MHz victim moved by 1.3 MHz while the stepped
@@ -142,7 +148,9 @@ Three attempts, each recorded:
 
 No variant holds both the slope row and the crosstalk row. The pixel keeps the 1 um reset
 without MIM loads, which holds the slope row with the drawn wiring, and the crosstalk row stays
-in `signoff/pending` with its best figure.
+in `signoff/pending` with its best figure: 538.4, 924.4 and 527.9 kHz at tt, ss_cold and ff_hot
+with the extracted pixel (whole `.ci/run` on a clean clone), the neighbour landing 4.9 to 8.1 MHz
+above the victim.
 
 **Plate coupling above its budget.** The kit's TopMetal2 sidewall figure
 (227.3/(s + 1.893) aF/um) gives 0.76 fF over 40 um at a 10 um gap, against a 0.5 fF budget. The
