@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Shift of a 90 MHz pixel when the 110 MHz pixel on its column steps by 25 fF either way, with the floor and a near case."""
+"""Shift of a 90 MHz pixel when the 110 MHz pixel on its column steps by 25 fF either way; on request also the floor and a near case."""
 
 import argparse
 import sys
@@ -19,8 +19,8 @@ TRIM_PERIODS = 12
 # The first trim step runs before any frequency is known, so its windows are sized for 60% of
 # the target (ss_cold runs 30 to 40% below tt at the same code).
 SLOWEST = 0.6
-# Codes that the trim found at the specification's corners, where one trim step then confirms
-# them; at other corners the trim starts from FIRST_CODES.
+# Starting codes for the specification's corners, from an earlier trim, so that one or two steps
+# settle the codes there; at other corners the trim starts from FIRST_CODES.
 CORNER_CODES = {"tt": (40, 52), "ss_cold": (53, 69), "ff_hot": (30, 40)}
 KNOWN = 0.75
 SKIP = 100e-9

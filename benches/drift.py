@@ -20,8 +20,8 @@ PERIODS = 20
 # The first trim step runs before any frequency is known, so its window holds 20 periods at 60% of
 # the target (ss_cold runs 30 to 40% below tt at the same code).
 SLOWEST = 0.6
-# Codes that the trim found at the specification's corners, where one trim step then confirms
-# the code; at other corners the trim starts from FIRST_CODE.
+# Starting codes for the specification's corners, from an earlier trim, so that one or two steps
+# settle the code there; at other corners the trim starts from FIRST_CODE.
 CORNER_CODES = {"tt": 34, "ss_cold": 45, "ff_hot": 25}
 KNOWN = 0.75
 

@@ -154,13 +154,15 @@ The ring alone on an ideal row current has a TC of -214 to -304 ppm/K at the nin
 supply points, a band of 91 ppm/K (`runs/ring_study.txt`, `make ring-study`). The row adds the
 mirror's own terms, and the copy of I_D into the vp diode is cascoded so that its ratio's TC does
 not follow the supply. Drift runs at the nine points with each mix code tried are in
-`doc/failures.md`. `MIX_NOM` = 6 (-331 ppm/K at tt) is the minimax: the worst deviation is 1.70%
-at ss_cold and 1.08 V, and one code either way raises it to about 2.2%. It is one code for every
-die, with no rule from the trim (`wicapring/bench.py` and the mix pins of every deck).
+`doc/failures.md`. `MIX_NOM` = 6 (-331 ppm/K at tt) is the minimax of those runs, made on the
+schematic pixel with its 2 fF ring loads: the worst deviation was 1.70% at ss_cold and 1.08 V, and
+one code either way raised it to about 2.2%. With the extracted pixel the same code gives 1.68% at
+worst (ff_hot, 1.32 V, in the CI run of the Results). It is one code for every die, with no rule
+from the trim (`wicapring/bench.py` and the mix pins of every deck).
 
 The ratio code is trimmed per die at 27 C and 1.20 V by proportion: one transient at a first
-guess, the code scaled by the frequency ratio, and a confirming run. An 80 MHz pixel trims near
-code 32 at tt, 43 at ss and 23 at ff, where one LSB is 2.3 to 4.3%. Where a row sets the bias
+guess, the code scaled by the frequency ratio, and a confirming run. In the CI run of the Results an 80 MHz
+pixel trimmed to code 34 at tt, 45 at ss_cold and 24 at ff_hot, where one LSB is 2.2 to 4.2%. Where a row sets the bias
 for a frequency (slope), vref is then scaled within 0.18 to 0.22 V until the frequency is within
 0.3%. Trim steps run at reltol = 1e-3 because they only choose a code, and every judged figure
 comes from a run at reltol = 1e-4.
