@@ -150,7 +150,7 @@ crossings:
 	    cat $$folder/run.log $$(ls $$folder/post.log 2>/dev/null) | grep -E '^[A-Za-z_][A-Za-z0-9_]* = '; } >> runs/crossings.txt; \
 	done; done
 
-# the crosstalk bench's floor and near cases, at the three corners
+# the crosstalk bench's alone and near cases, at the three corners
 crosstalk-cases:
 	rm -f runs/crosstalk_cases.txt
 	for corner in tt ss_cold ff_hot; do \

@@ -7,17 +7,18 @@ channel: two rows in their own slots on one column, 2 us of the TIA output
 * the two tones closest (row 0 at 0 fF near 72 MHz, row 1 at 50 fF near 94 MHz)
 .param c0=0f c1=50f
 
-* supply and reference pins
-vsupply supply_s 0 pwl(0 0 0.2u {vdd})
+* supply and reference pins; the rings start from the operating point when enable rises at 20 ns
+vsupply supply_s 0 {vdd}
 rsupply supply_s supply_l 1
 lsupply supply_l vdd 1n
 vref_s vref_s 0 0.2
 rvref vref_s vref 1k
 ibias_s 0 ibias 10u
 ribias ibias 0 10meg
+venable enable_s 0 pwl(0 0 20n 0 21n {vdd})
 
 * static pins: en, sel low, MIX_NOM 6, ratio 25 and 50
-ren0 supply_s en0 1k
+ren0 enable_s en0 1k
 rsel0 0 sel0 1k
 rmix0_0 0 mix0_0 1k
 rmix0_1 supply_s mix0_1 1k
@@ -31,7 +32,7 @@ rratio0_3 supply_s ratio0_3 1k
 rratio0_4 supply_s ratio0_4 1k
 rratio0_5 0 ratio0_5 1k
 rratio0_6 0 ratio0_6 1k
-ren1 supply_s en1 1k
+ren1 enable_s en1 1k
 rsel1 0 sel1 1k
 rmix1_0 0 mix1_0 1k
 rmix1_1 supply_s mix1_1 1k
@@ -59,9 +60,11 @@ cout out 0 250f
 * cell over the two plates, shared saline
 csen0 electrode0 surface0 {c0}
 cdl0 surface0 layer0 160p
+rct0 surface0 layer0 1g
 rspread0 layer0 solution 5.5k
 csen1 electrode1 surface1 {c1}
 cdl1 surface1 layer1 160p
+rct1 surface1 layer1 1g
 rspread1 layer1 solution 5.5k
 rsolution solution 0 2.2k
 * plate to plate, kit TopMetal2 sidewall figure at a 10 um gap, a bound across the guard
@@ -71,15 +74,15 @@ cplate electrode0 electrode1 0.76f
 * gate line. Its column ramps slowly over the record, so its current shows where the stack
 * leaves saturation at this corner.
 vfixture fixture_vdd 0 {vdd}
-vcolumn fixture_col 0 pwl(0 0 0.5u 0 2.5u 0.8)
+vcolumn fixture_col 0 pwl(0 0 0.15u 0 2.15u 0.8)
 xfixture fixture_col fixture_vdd ibias fixture_vdd 0 colsrc
 
 .control
 save v(out) v(xchannel.col) v(xchannel.xpixel0.ring_out) v(xchannel.xpixel1.ring_out) v(vdd) i(vcolumn)
-tran 100p 2.5u 0.5u 100p
+tran 100p 2.15u 0.15u 100p
 
 * each ring's own frequency
-meas tran supply_mean avg v(vdd) from=0.5u to=2.5u
+meas tran supply_mean avg v(vdd) from=0.15u to=2.15u
 let half = supply_mean/2
 
 * The period count comes from the first ten periods, with 10% to spare, so a slow slot at a
@@ -87,7 +90,7 @@ let half = supply_mean/2
 let rel0 = v(xchannel.xpixel0.ring_out) - half
 meas tran ring0_start when rel0=0 rise=1 > /dev/null
 meas tran ring0_tenth when rel0=0 rise=11 > /dev/null
-let ring0_periods = floor(0.9*(2.5e-6 - ring0_start)/((ring0_tenth - ring0_start)/10))
+let ring0_periods = floor(0.9*(2.15e-6 - ring0_start)/((ring0_tenth - ring0_start)/10))
 let ring0_last = ring0_periods + 1
 meas tran ring0_end when rel0=0 rise=$&ring0_last > /dev/null
 let ring0_value = ring0_periods/(ring0_end - ring0_start)/1e6
@@ -95,7 +98,7 @@ let ring0_value = ring0_periods/(ring0_end - ring0_start)/1e6
 let rel1 = v(xchannel.xpixel1.ring_out) - half
 meas tran ring1_start when rel1=0 rise=1 > /dev/null
 meas tran ring1_tenth when rel1=0 rise=11 > /dev/null
-let ring1_periods = floor(0.9*(2.5e-6 - ring1_start)/((ring1_tenth - ring1_start)/10))
+let ring1_periods = floor(0.9*(2.15e-6 - ring1_start)/((ring1_tenth - ring1_start)/10))
 let ring1_last = ring1_periods + 1
 meas tran ring1_end when rel1=0 rise=$&ring1_last > /dev/null
 let ring1_value = ring1_periods/(ring1_end - ring1_start)/1e6
@@ -109,10 +112,10 @@ echo "f_ring1_mhz = $&ring1_value"
 meas tran column_low min v(xchannel.col)
 meas tran column_mean avg v(xchannel.col)
 let fixture_current = -i(vcolumn)
-meas tran current_high find fixture_current at=2.5u
+meas tran current_high find fixture_current at=2.15u
 let current_edge = 0.99*current_high
 meas tran saturation_time when fixture_current=$&current_edge cross=1
-let saturation_v = 0.8*(saturation_time - 0.5u)/2u
+let saturation_v = 0.8*(saturation_time - 0.15u)/2u
 let margin_value = (column_low - saturation_v)*1e3
 echo "col_margin_mv = $&margin_value"
 

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from wicapring.bench import (Environment, SimulationError, column, electrodes, frequency_measure,  # noqa: E402
+from wicapring.bench import (SETTLE, Environment, SimulationError, column, electrodes, frequency_measure,  # noqa: E402
                              ratio_for, row, supply)
 
 TARGET_MHZ = 80.0
@@ -14,8 +14,6 @@ TRIM_TEMP = 27
 TEMPS = (-20, 0, 27, 45, 65, 85)
 FIRST_CODE = 35
 TRIMS = 3
-RAMP = 0.1e-6
-SETTLE = 0.5e-6
 PERIODS = 20
 # The first trim step runs before any frequency is known, so its window holds 20 periods at 60% of
 # the target (ss_cold runs 30 to 40% below tt at the same code).
@@ -29,7 +27,7 @@ KNOWN = 0.75
 def deck(code, level, temps, expected_mhz, coarse=False):
     """One transient a temperature, each from the supply ramp; a coarse one is only a trim step."""
     stop = SETTLE + 1.25 * PERIODS / (expected_mhz * 1e6)
-    lines = supply(RAMP, level=level) + row(0, code) + column() + electrodes(["electrode0"], [25e-15])
+    lines = supply(level=level) + row(0, code) + column() + electrodes(["electrode0"], [25e-15])
     lines += [".control", "save v(xpixel0.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
     for temp in temps:
         label = f"t{temp}".replace("-", "m")

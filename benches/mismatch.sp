@@ -7,8 +7,8 @@
 .param bit0=1 bit1=0 bit2=1 bit3=0 bit4=0 bit5=1 bit6=0
 .param mix0=0 mix1=1 mix2=1 mix3=0 mix4=0
 
-* supply ramp
-Vsup vsup 0 pwl(0 0 0.2u {vdd})
+* supply from the operating point; the enabled ring starts at 20 ns
+Vsup vsup 0 {vdd}
 Rsup vsup vsupl 1
 Lsup vsupl vdd 1n
 Vgnd vss 0 0
@@ -49,9 +49,9 @@ Rm4 m4s mix4 1k
 
 * A enabled first, then B alone in a second transient of the same sample
 .param ena=1 enb=0
-Vena enas 0 {vdd*ena}
+Vena enas 0 pwl(0 0 20n 0 21n {vdd*ena})
 Rena enas en_a 1k
-Venb enbs 0 {vdd*enb}
+Venb enbs 0 pwl(0 0 20n 0 21n {vdd*enb})
 Renb enbs en_b 1k
 
 * tap deselected
@@ -68,11 +68,13 @@ cw_tap tap vss 40f
 Cout out vss 250f
 
 * electrodes in a shared solution
-Csen_a plate_a s_a 0
+Csen_a plate_a s_a 1a
 Cdl_a s_a d_a 160p
+Rct_a s_a d_a 1g
 Rsol_a d_a bath 5.5k
-Csen_b plate_b s_b 0
+Csen_b plate_b s_b 1a
 Cdl_b s_b d_b 160p
+Rct_b s_b d_b 1g
 Rsol_b d_b bath 5.5k
 Rbath bath 0 2.2k
 * plate to plate, kit TopMetal2 sidewall figure at a 10 um gap, a bound across the guard
@@ -86,12 +88,12 @@ save xpixela.ring_out xpixelb.ring_out vdd
 * and the saline, so each ring runs with the other one stopped. A run keeps its mismatch draw
 * across alterparam and reset.
 
-* pixel A alone, twenty periods after 0.5 us
-tran 200p 0.75u uic
+* pixel A alone, ten periods once settled
+tran 200p 0.3u
 let rel_a = v(xpixela.ring_out) - 0.5*v(vdd)
-meas tran ta1 when rel_a=0 rise=1 td=0.5u > /dev/null
-meas tran ta2 when rel_a=0 rise=21 td=0.5u > /dev/null
-let fa_mhz = 20/(ta2-ta1)/1e6
+meas tran ta1 when rel_a=0 rise=1 td=0.15u > /dev/null
+meas tran ta2 when rel_a=0 rise=11 td=0.15u > /dev/null
+let fa_mhz = 10/(ta2-ta1)/1e6
 echo "fa_mhz = $&fa_mhz"
 set fa = $&fa_mhz
 
@@ -99,11 +101,11 @@ set fa = $&fa_mhz
 alterparam ena=0
 alterparam enb=1
 reset
-tran 200p 0.75u uic
+tran 200p 0.3u
 let rel_b = v(xpixelb.ring_out) - 0.5*v(vdd)
-meas tran tb1 when rel_b=0 rise=1 td=0.5u > /dev/null
-meas tran tb2 when rel_b=0 rise=21 td=0.5u > /dev/null
-let fb_mhz = 20/(tb2-tb1)/1e6
+meas tran tb1 when rel_b=0 rise=1 td=0.15u > /dev/null
+meas tran tb2 when rel_b=0 rise=11 td=0.15u > /dev/null
+let fb_mhz = 10/(tb2-tb1)/1e6
 echo "fb_mhz = $&fb_mhz"
 
 let f0_dev_pct = 100*($fa - fb_mhz)/(0.5*($fa + fb_mhz))/sqrt(2)

@@ -8,16 +8,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import wicapring.bench as bench  # noqa: E402
-from wicapring.bench import Environment, SimulationError, electrodes, frequency_measure, pins, supply  # noqa: E402
+from wicapring.bench import (SETTLE, Environment, SimulationError, electrodes, frequency_measure, pins,  # noqa: E402
+                             supply)
 
 TARGET_MHZ = 100.0
 TOLERANCE = 0.003
 POINTS_FF = (0, 10, 20, 30, 40, 50)
 STEP_FF = 2.5
-RAMP = 0.1e-6
-SETTLE = 0.5e-6
-WINDOW = 0.2e-6
-SKIP = 30e-9
+WINDOW = 0.17e-6
 RUNS_A_POINT = 3
 FULL_RUNS_A_POINT = 2
 
@@ -43,14 +41,15 @@ def row_diodes():
     return lines
 
 
-def deck(current, windows_ff, coarse=False):
-    """One transient: the sensed capacitance steps between windows while the row current stays put."""
-    stop = SETTLE + len(windows_ff) * WINDOW
-    lines = supply(RAMP) + pins("en", 1, 1) + pins("sel", 0, 1) + row_diodes()
+def deck(current, capacitance_ff, coarse=False):
+    """One transient at one sensed capacitance while the row current stays put."""
+    stop = SETTLE + WINDOW
+    lines = supply() + pins("en", 1, 1, high="enable_s") + pins("sel", 0, 1) + row_diodes()
     lines += [f"irow_p vp 0 {current:.6g}", f"irow_n vdd vn {current:.6g}",
               "xpixel en_0 sel_0 vp vn electrode col tap ibias vdd 0 pixel",
               "ccol col 0 1p", "rcol col col_fixed 100", "vcol col_fixed 0 0.55", "ctap tap 0 40f"]
-    lines += electrodes(["electrode"], [bench.stepped(windows_ff, SETTLE, WINDOW)])
+    # 1 aF at least: ngspice stopped on a capacitor of exactly zero
+    lines += electrodes(["electrode"], [max(capacitance_ff, 0.001) * 1e-15])
     lines += [".control", "save v(xpixel.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
     lines += [f"tran 100p {stop:.6g} 0 100p",
               f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]
@@ -58,19 +57,20 @@ def deck(current, windows_ff, coarse=False):
 
 
 def measure(env, name, current, windows_ff, predicted_mhz, coarse=False):
-    """Frequencies in MHz of each window, each over as many periods as surely fit."""
-    periods = max(10, int(0.7 * predicted_mhz * 1e6 * (WINDOW - SKIP)))
+    """Frequencies in MHz at each capacitance, one transient each, side by side.
+
+    A capacitance stepped by an expression in time, from the operating point, held the step
+    near 2 ps from the start, so each capacitance has its own run."""
+    periods = max(10, int(0.7 * predicted_mhz * 1e6 * WINDOW))
     if coarse:
         # a few periods only, so a first guess far from the target still measures
         periods = 4
-    lines = deck(current, windows_ff, coarse)
-    names = []
-    for index in range(len(windows_ff)):
-        names.append(f"window{index}")
-        lines += frequency_measure(names[-1], "xpixel.ring_out", SETTLE + index * WINDOW + SKIP, periods)
-    lines += [".endc"]
-    found = env.simulate(name, "\n".join(lines), [f"{label}_mhz" for label in names])
-    return [found[f"{label}_mhz"] for label in names]
+    runs = []
+    for index, capacitance in enumerate(windows_ff):
+        lines = deck(current, capacitance, coarse)
+        lines += frequency_measure("window", "xpixel.ring_out", SETTLE, periods) + [".endc"]
+        runs.append((f"{name}_{index}", "\n".join(lines), ["window_mhz"]))
+    return [found["window_mhz"] for found in env.simulate_together(runs)]
 
 
 def main():

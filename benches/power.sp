@@ -2,17 +2,18 @@ power: one row with its pixel near 100 MHz, the TIA, and the self-test tap selec
 .include spice/bias.spice
 .include spice/pixel.spice
 
-* supply and reference pins
-vsupply supply_s 0 pwl(0 0 0.2u {vdd})
+* supply and reference pins; the ring starts from the operating point when enable rises at 20 ns
+vsupply supply_s 0 {vdd}
 rsupply supply_s supply_l 1
 lsupply supply_l vdd 1n
 vref_s vref_s 0 0.2
 rvref vref_s vref 1k
 ibias_s 0 ibias 10u
 ribias ibias 0 10meg
+venable enable_s 0 pwl(0 0 20n 0 21n {vdd})
 
 * static pins: en and sel high, MIX_NOM 6, ratio 45
-ren supply_s en 1k
+ren enable_s en 1k
 rsel supply_s sel 1k
 rmix0 0 mix0 1k
 rmix1 supply_s mix1 1k
@@ -37,19 +38,20 @@ cout out 0 250f
 * cell over the plate
 csen electrode surface 25f
 cdl surface layer 160p
+rct surface layer 1g
 rspread layer 0 7.75k
 
 .control
 save v(xpixel.ring_out) v(vdd) v(supply_s) i(vsupply)
-tran 100p 1.3u 0 100p
-meas tran supply_mean avg v(vdd) from=1u to=1.3u
+tran 100p 0.45u 0 100p
+meas tran supply_mean avg v(vdd) from=0.15u to=0.45u
 let half = supply_mean/2
-meas tran ring_period trig v(xpixel.ring_out) val=$&half rise=1 td=1u targ v(xpixel.ring_out) val=$&half rise=21 td=1u
+meas tran ring_period trig v(xpixel.ring_out) val=$&half rise=1 td=0.15u targ v(xpixel.ring_out) val=$&half rise=21 td=0.15u
 let ring_value = 20/ring_period/1e6
 echo "f_ring_mhz = $&ring_value"
-let window_end = 1u + ring_period
-meas tran supply_current avg i(vsupply) from=1u to=$&window_end
-meas tran source_mean avg v(supply_s) from=1u to=$&window_end
+let window_end = 0.15u + ring_period
+meas tran supply_current avg i(vsupply) from=0.15u to=$&window_end
+meas tran source_mean avg v(supply_s) from=0.15u to=$&window_end
 * the ibias pin's 10 uA is counted as drawn from the same supply
 let power_value = (-supply_current + 10u)*source_mean*1e3
 echo "power_mw = $&power_value"

@@ -9,17 +9,14 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from wicapring.bench import (VREF_NOMINAL, VREF_RANGE, Environment, SimulationError, column, electrodes,  # noqa: E402
-                             frequency_measure, row, stepped, supply)
+from wicapring.bench import (SETTLE, VREF_NOMINAL, VREF_RANGE, Environment, SimulationError, column,  # noqa: E402
+                             electrodes, frequency_measure, row, supply)
 
 TARGET_MHZ = 100.0
 TOLERANCE = 0.003
 POINTS_FF = (0, 10, 20, 30, 40, 50)
 STEP_FF = 2.5
-RAMP = 0.1e-6
-SETTLE = 0.5e-6
-WINDOW = 0.2e-6
-SKIP = 30e-9
+WINDOW = 0.17e-6
 RUNS_A_POINT = 3
 
 # Starting estimate of f = k code vref / (C0 + C): 80 MHz near code 36 at 25 fF at tt (drift
@@ -28,11 +25,12 @@ C0_FF = 125.0
 K_START = 80e6 * (C0_FF + 25) / (36 * 0.20)
 
 
-def deck(code, vref, windows_ff, coarse=False):
-    """One transient: the sensed capacitance steps between windows while the bias stays put."""
-    stop = SETTLE + len(windows_ff) * WINDOW
-    lines = supply(RAMP, vref=vref) + row(0, code) + column()
-    lines += electrodes(["electrode0"], [stepped(windows_ff, SETTLE, WINDOW)])
+def deck(code, vref, capacitance_ff, coarse=False):
+    """One transient at one sensed capacitance, measured after the settle."""
+    stop = SETTLE + WINDOW
+    lines = supply(vref=vref) + row(0, code) + column()
+    # 1 aF at least: ngspice stopped on a capacitor of exactly zero
+    lines += electrodes(["electrode0"], [max(capacitance_ff, 0.001) * 1e-15])
     lines += [".control", "save v(xpixel0.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
     lines += [f"tran 100p {stop:.6g} 0 100p",
               f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]
@@ -40,16 +38,17 @@ def deck(code, vref, windows_ff, coarse=False):
 
 
 def measure(env, name, code, vref, windows_ff, predicted_mhz, coarse=False):
-    """Frequencies in MHz of each window, each over as many periods as surely fit."""
-    periods = max(10, int(0.7 * predicted_mhz * 1e6 * (WINDOW - SKIP)))
-    lines = deck(code, vref, windows_ff, coarse)
-    names = []
-    for index in range(len(windows_ff)):
-        names.append(f"window{index}")
-        lines += frequency_measure(names[-1], "xpixel0.ring_out", SETTLE + index * WINDOW + SKIP, periods)
-    lines += [".endc"]
-    found = env.simulate(name, "\n".join(lines), [f"{label}_mhz" for label in names])
-    return [found[f"{label}_mhz"] for label in names]
+    """Frequencies in MHz at each capacitance, one transient each, side by side.
+
+    A capacitance stepped by an expression in time, from the operating point, held the step
+    near 2 ps from the start, so each capacitance has its own run."""
+    periods = max(10, int(0.7 * predicted_mhz * 1e6 * WINDOW))
+    runs = []
+    for index, capacitance in enumerate(windows_ff):
+        lines = deck(code, vref, capacitance, coarse)
+        lines += frequency_measure("window", "xpixel0.ring_out", SETTLE, periods) + [".endc"]
+        runs.append((f"{name}_{index}", "\n".join(lines), ["window_mhz"]))
+    return [found["window_mhz"] for found in env.simulate_together(runs)]
 
 
 def exponent(runs, alpha):

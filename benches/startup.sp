@@ -8,8 +8,8 @@
 .param bit0=1 bit1=0 bit2=1 bit3=1 bit4=0 bit5=1 bit6=0
 .param mix0=0 mix1=1 mix2=1 mix3=0 mix4=0
 
-* supply ramp
-Vsup vsup 0 pwl(0 0 1u {vdd})
+* supply ramp; the reference run starts at full supply
+Vsup vsup 0 pwl(0 {vdd*held} 1u {vdd})
 Rsup vsup vsupl 1
 Lsup vsupl vdd 1n
 Vgnd vss 0 0
@@ -48,11 +48,11 @@ Rm3 m3s mix3 1k
 Vm4 m4s 0 {vdd*mix4}
 Rm4 m4s mix4 1k
 
-* Enable high through the ramp. The reference run holds it low until 1.5 us instead, so the
-* stopped ring settles with one edge pending, and enabling it sends exactly that edge round
-* the ring, which starts the fundamental mode.
+* Enable high through the ramp. The reference run starts from the operating point at full
+* supply with enable low until 20 ns instead, so the stopped ring rests with one edge pending,
+* and enabling it sends exactly that edge round the ring, which starts the fundamental mode.
 .param held=0
-Ven ens 0 pwl(0 {vdd*(1-held)} 1.5u {vdd*(1-held)} 1.501u {vdd})
+Ven ens 0 pwl(0 {vdd*(1-held)} 20n {vdd*(1-held)} 21n {vdd})
 Ren ens en 1k
 
 * tap deselected
@@ -70,6 +70,7 @@ Cout out vss 250f
 * electrode model
 Csen plate s {csen}
 Cdl s d 160p
+Rct s d 1g
 Rsol d 0 7.75k
 
 .control
@@ -103,12 +104,12 @@ set settle = $&settle
 * reference at the same code, started in the fundamental mode
 alterparam held=1
 reset
-tran 200p 3u uic
+tran 200p 0.85u
 let rel = v(xpixel.ring_out) - 0.5*v(vdd)
-meas tran tr0 when rel=0 rise=1 td=1.2u > /dev/null
+meas tran tr0 when rel=0 rise=1 > /dev/null
 let reference_start_us = tr0*1e6
-meas tran tr1 when rel=0 rise=1 td=2.05u > /dev/null
-meas tran tr2 when rel=0 rise=41 td=2.05u > /dev/null
+meas tran tr1 when rel=0 rise=1 td=0.15u > /dev/null
+meas tran tr2 when rel=0 rise=41 td=0.15u > /dev/null
 let fundamental_mhz = 40/(tr2-tr1)/1e6
 
 * A final frequency more than 10% off the fundamental is a wrong mode or a ring that never
@@ -119,7 +120,7 @@ let settle_us = $settle * 1e6
 if abs(mode_error_pct) > 10
   let settle_us = 3
 end
-if reference_start_us < 1.5
+if reference_start_us < 0.02
   let settle_us = 3
 end
 

@@ -8,8 +8,8 @@
 .param bit0=1 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 bit6=0
 .param mix0=0 mix1=1 mix2=1 mix3=0 mix4=0
 
-* supply ramp
-Vsup vsup 0 pwl(0 0 1u {vdd})
+* supply from the operating point; the ring's enable rises at 20 ns
+Vsup vsup 0 {vdd}
 Rsup vsup vsupl 1
 Lsup vsupl vdd 1n
 Vgnd vss 0 0
@@ -48,8 +48,8 @@ Rm3 m3s mix3 1k
 Vm4 m4s 0 {vdd*mix4}
 Rm4 m4s mix4 1k
 
-* enable on, tap deselected
-Ven ens 0 {vdd}
+* enable edge, tap deselected
+Ven ens 0 pwl(0 0 20n 0 21n {vdd})
 Ren ens en 1k
 Vsel sels 0 0
 Rsel sels sel 1k
@@ -65,21 +65,23 @@ Cout out vss 250f
 * electrode model
 Csen plate s {csen}
 Cdl s d 160p
+Rct s d 1g
 Rsol d 0 7.75k
 
 .control
 set num_threads=1
 save xpixel.ring_out vdd
 
-* code 1, 0.16 uA, 1 to 10 MHz over the corners: three periods once the row has settled
-tran 1n 8u uic
+* code 1, 0.16 uA, 1.5 to 10 MHz over the corners: the third and fourth periods after enable,
+* within 0.5% of the settled period at ss_cold and ff_hot
+tran 1n 4u
 let rel = v(xpixel.ring_out) - 0.5*v(vdd)
-meas tran tl1 when rel=0 rise=1 td=2u > /dev/null
-meas tran tl2 when rel=0 rise=4 td=2u > /dev/null
-let f_low_mhz = 3/(tl2-tl1)/1e6
+meas tran tl1 when rel=0 rise=3 > /dev/null
+meas tran tl2 when rel=0 rise=5 > /dev/null
+let f_low_mhz = 2/(tl2-tl1)/1e6
 echo "f_low_mhz = $&f_low_mhz"
 
-* code 127, about 210 MHz: thirty periods after 1.1 us
+* code 127, about 210 MHz: thirty periods once settled
 alterparam bit1=1
 alterparam bit2=1
 alterparam bit3=1
@@ -87,10 +89,10 @@ alterparam bit4=1
 alterparam bit5=1
 alterparam bit6=1
 reset
-tran 200p 1.4u uic
+tran 200p 0.4u
 let rel = v(xpixel.ring_out) - 0.5*v(vdd)
-meas tran th1 when rel=0 rise=1 td=1.1u > /dev/null
-meas tran th2 when rel=0 rise=31 td=1.1u > /dev/null
+meas tran th1 when rel=0 rise=1 td=0.15u > /dev/null
+meas tran th2 when rel=0 rise=31 td=0.15u > /dev/null
 let f_high_mhz = 30/(th2-th1)/1e6
 echo "f_high_mhz = $&f_high_mhz"
 .endc

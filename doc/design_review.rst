@@ -29,8 +29,10 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - An OTA whose tail came only from its own row current had an all-off state, so a row could stay
        dead after a 1 us ramp at ss_cold while operating-point benches passed.
      - serious
-     - The OTA tail is mirrored from ``ibias``, and every oscillator and loop bench starts from a
-       supply ramp.
+     - The OTA tail is mirrored from ``ibias``. The startup bench starts a row from a 1 us supply
+       ramp at every corner. The trim benches measure the steady state and start from the row's
+       operating point with the ring enabled at 20 ns; a dead row would show there as no
+       oscillation.
      - ``startup`` at every corner; ``make startup-slow`` (20 us ramp at ss_cold), recorded in
        ``runs/startup_slow.txt``
    * - R3
@@ -59,8 +61,10 @@ now. "Not built yet" names the part that will cover it, and that part stands in
        sit 1.4 MHz apart at ff_hot.
      - serious
      - A 7-bit ratio with an LSB of I_ref/32, per-row MIM decoupling on ``vp`` and ``vn``, and a
-       crosstalk bench that prints the neighbour's frequencies, a no-step floor and a near case.
-     - ``crosstalk`` (``neighbour_mhz_*``, ``floor_khz``, ``near_gap_mhz``, ``near_shift_khz``)
+       crosstalk bench that prints the neighbour's frequencies, and on request a near case and the
+       victim with the neighbour stopped.
+     - ``crosstalk`` (``neighbour_mhz_*``, ``gap_up_mhz``, ``gap_down_mhz``); ``make
+       crosstalk-cases`` (``gap_near_mhz``, ``shift_near_khz``, ``shift_alone_khz``)
    * - R7
      - rsil and rhigh spread differently, so the bank's TC moves between resistor corners, and with
        300 ppm/K mix steps the resistors alone took most of the drift budget.
@@ -176,8 +180,9 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - The crosstalk shift was taken against the first window, so settling mixed in, and the
        neighbour stepped one way only.
      - minor
-     - Each case runs in its own transient, the shift is taken against the window just before the
-       step, and the neighbour steps both ways.
+     - Each case runs in its own transient from the operating point with the neighbour's
+       capacitance held, the shift is taken against a reference transient with the neighbour at
+       25 fF, and the neighbour steps both ways.
      - ``crosstalk`` (``shift_up_khz``, ``shift_down_khz``)
    * - R19
      - The drift budget did not close with either studied ring once the process shift of the
@@ -195,7 +200,7 @@ now. "Not built yet" names the part that will cover it, and that part stands in
        reset study, 4.9 to 8.1 MHz in the channel). The landing holds, but the electrode's reset still pulls the victim through
        the saline, and the crosstalk row stays open after three recorded attempts.
      - ``make ring-study`` and ``make ring-reset`` (``landing_mhz``, ``pull_khz``); ``crosstalk``
-       at every corner (``gap_up_mhz``, ``gap_down_mhz``); ``make crosstalk-cases`` (floor and
+       at every corner (``gap_up_mhz``, ``gap_down_mhz``); ``make crosstalk-cases`` (alone and
        near case)
    * - R21
      - TopMetal2 is 3 um thick, so two plates at a 10 um gap couple by 0.44 fF through the sidewall
@@ -208,11 +213,13 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - CI took 50 minutes before any layout, with one crosstalk transient of 30 CPU-minutes on the
        critical path.
      - moderate
-     - Crosstalk runs its two steps as independent transients side by side, its floor and near
-       cases are a recorded run, and its trims start from the codes found at each corner. The
-       slope points run side by side, and the two configurations run side by side. A whole
-       ``.ci/run`` on a clean clone took 3170 s, still above the 45-minute budget, because the
-       crosstalk row starts after the 30 mismatch samples.
+     - Crosstalk runs its reference and its two steps as independent transients side by side, its
+       alone and near cases are a recorded run, and its trims start from the codes found at each
+       corner. The slope points and their capacitances run side by side, and the two
+       configurations run side by side. A whole ``.ci/run`` on a clean clone took 3170 s, still
+       above the 45-minute budget, so every trim bench now starts from the row's operating point
+       (the ring settles 0.35 us sooner than after a supply ramp) and each capacitance is a
+       transient of its own.
      - CI wall time, recorded in the README
    * - R23
      - The revised ring's highest frequency (code 127, 0 fF, 1.08 V) may pass the counter's

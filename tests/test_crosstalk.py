@@ -9,29 +9,25 @@ SPEC.loader.exec_module(crosstalk)
 
 
 def test_neighbour_steps_both_ways_from_25ff():
-    steps = {after - before for before, after in crosstalk.CASES.values()}
-    assert steps >= {25, -25, 0}
-    assert all(before == 25 for before, _ in crosstalk.CASES.values())
-    assert {after - 25 for after in (crosstalk.CASES[case][1] for case in crosstalk.ROW_CASES)} == {25, -25}
+    assert crosstalk.CASES["reference"] == 25
+    assert {crosstalk.CASES[case] - 25 for case in crosstalk.ROW_CASES} == {25, -25}
 
 
-def test_step_falls_between_reference_and_stepped_windows():
-    body, names = crosstalk.deck([51, 63], [25, 0], crosstalk.CYCLES, crosstalk.WINDOW)
-    assert names == ["victim0_mhz", "neighbour0_mhz", "victim1_mhz", "neighbour1_mhz"]
-    assert "c='2.5e-14 - 2.4999e-14*min(max((time - " in body
-    step = float(re.search(r"\(time - (\S+)\)/", body)[1]) + 1e-9
+def test_window_follows_the_settle_and_fits_the_record():
+    from wicapring.bench import ENABLE_AT, SETTLE
+
+    body, names = crosstalk.deck([51, 63], 0, crosstalk.CYCLES, crosstalk.RECORD)
+    assert names == ["victim_mhz", "neighbour_mhz"]
+    assert re.search(r"(?m)^csen1 electrode1 surface1 c=1e-18$", body)
+    assert re.search(rf"(?m)^venable enable_s 0 pwl\(0 0 {ENABLE_AT:.6g} ", body)
     stop = float(re.search(r"(?m)^tran \S+ (\S+)", body)[1])
-    starts = sorted({float(time) for time in re.findall(r"rise=1 td=(\S+)", body)})
-    record = crosstalk.CYCLES / (crosstalk.VICTIM_MHZ * 1e6)
-    assert starts[0] + record < step < starts[1]
-    assert starts[1] + record < stop
+    starts = {float(time) for time in re.findall(r"rise=1 td=(\S+)", body)}
+    assert starts == {SETTLE}
+    assert SETTLE + crosstalk.CYCLES / (crosstalk.VICTIM_MHZ * 1e6) < stop
 
 
-def test_stepped_capacitance_ramps_each_step_once():
-    from wicapring.bench import stepped
-
-    expression = stepped([25, 50, 50, 0], 1e-6, 2e-6)
-    assert expression.startswith("'2.5e-14 + 2.5e-14*min(max((time - 3e-06)/1e-09, 0), 1)")
-    # the floor of 1 aF keeps the capacitor from reaching zero
-    assert "- 4.9999e-14*min(max((time - 7e-06)/1e-09, 0), 1)'" in expression
-    assert expression.count("min(") == 2
+def test_alone_case_stops_the_neighbour():
+    body, names = crosstalk.deck([51, 63], 25, crosstalk.CYCLES, crosstalk.RECORD, neighbour_on=False)
+    assert names == ["victim_mhz"]
+    assert re.search(r"(?m)^ren1_0 0 en1_0 1k$", body)
+    assert re.search(r"(?m)^ren0_0 enable_s en0_0 1k$", body)

@@ -224,3 +224,28 @@ window after the ramp of one long transient, so the row's settling entered the s
 step down to 0 fF was left out for time. Each case (floor, step up, step down, near) now runs
 in its own transient from its own ramp, the shift is taken against the 25 fF window just before
 the step, and the four run side by side.
+
+**CI spent most of each transient settling.** Every trim bench started its row from a supply ramp
+and waited 0.5 us before measuring, and a whole CI run took 53 minutes. A 20 fF run at 100 MHz
+that starts from the operating point at full supply, with the ring's enable rising at 20 ns, was
+within 0.01% of its final frequency 110 ns later at tt, ss_cold and ff_hot, where the ramped run
+needed 0.35 us. The trim benches, mismatch, tuning, power, channel and the startup bench's
+reference run now start that way and measure from 0.15 us. The startup bench's first run still
+starts from the 1 us supply ramp.
+
+**A stepped capacitance held the step at 2 ps.** Started from the operating point, a slope run
+whose sensed capacitance was an expression in time took steps of 1 to 2 ps from t = 0, long
+before the first step, and did not finish 0.75 us in 16 minutes (the same run with a constant
+capacitance took 11 s for 0.2 us). Each capacitance of the slope and pixel_slope benches, and
+each case of the crosstalk bench, is now its own transient with a constant capacitance, and the
+transients run side by side.
+
+**tuning_low read low after a ramp.** At code 1 (0.16 uA) the tuning bench measured three
+periods 1 us after its 1 us supply ramp and read 3.92 MHz at tt. Started from the operating
+point, the same row read 4.49 MHz and stayed within 0.03% of it over 11 us, so the ramped run had
+not settled. The bench now measures the third and fourth periods after enable.
+
+**A gmin-stepping warning voided the drift bench.** From the operating point, ngspice warned of a
+singular matrix at a node of the bank's fixed rsil string while it stepped gmin, then converged.
+The trim benches counted the warning as a failed run. They now fail a run on an error or a time
+step too small, which ngspice prints whenever an operating point or a transient really fails.
