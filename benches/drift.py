@@ -14,8 +14,8 @@ TRIM_TEMP = 27
 TEMPS = (-20, 0, 27, 45, 65, 85)
 FIRST_CODE = 35
 TRIMS = 3
-PERIODS = 20
-# The first trim step runs before any frequency is known, so its window holds 20 periods at 60% of
+PERIODS = 10
+# The first trim step runs before any frequency is known, so its window holds 10 periods at 60% of
 # the target (ss_cold runs 30 to 40% below tt at the same code).
 SLOWEST = 0.6
 # Starting codes for the specification's corners, from an earlier trim, so that one or two steps

@@ -89,10 +89,10 @@ save xpixela.ring_out xpixelb.ring_out vdd
 * across alterparam and reset.
 
 * pixel A alone, ten periods once settled
-tran 200p 0.3u
+tran 200p 0.22u
 let rel_a = v(xpixela.ring_out) - 0.5*v(vdd)
-meas tran ta1 when rel_a=0 rise=1 td=0.15u > /dev/null
-meas tran ta2 when rel_a=0 rise=11 td=0.15u > /dev/null
+meas tran ta1 when rel_a=0 rise=1 td=0.1u > /dev/null
+meas tran ta2 when rel_a=0 rise=11 td=0.1u > /dev/null
 let fa_mhz = 10/(ta2-ta1)/1e6
 echo "fa_mhz = $&fa_mhz"
 set fa = $&fa_mhz
@@ -101,10 +101,10 @@ set fa = $&fa_mhz
 alterparam ena=0
 alterparam enb=1
 reset
-tran 200p 0.3u
+tran 200p 0.22u
 let rel_b = v(xpixelb.ring_out) - 0.5*v(vdd)
-meas tran tb1 when rel_b=0 rise=1 td=0.15u > /dev/null
-meas tran tb2 when rel_b=0 rise=11 td=0.15u > /dev/null
+meas tran tb1 when rel_b=0 rise=1 td=0.1u > /dev/null
+meas tran tb2 when rel_b=0 rise=11 td=0.1u > /dev/null
 let fb_mhz = 10/(tb2-tb1)/1e6
 echo "fb_mhz = $&fb_mhz"
 

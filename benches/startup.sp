@@ -76,13 +76,13 @@ Rsol d 0 7.75k
 .control
 set num_threads=1
 save xpixel.ring_out vdd
-tran 200p 3u uic
+tran 200p 2.5u uic
 let rel = v(xpixel.ring_out) - 0.5*v(vdd)
 
-* final period, 40 periods in the last microsecond
+* final period, 30 periods after 2.05 us
 meas tran tf1 when rel=0 rise=1 td=2.05u > /dev/null
-meas tran tf2 when rel=0 rise=41 td=2.05u > /dev/null
-let tfinal = (tf2-tf1)/40
+meas tran tf2 when rel=0 rise=31 td=2.05u > /dev/null
+let tfinal = (tf2-tf1)/30
 
 * last period off by more than 1 %
 let k = 1
@@ -113,15 +113,15 @@ meas tran tr2 when rel=0 rise=41 td=0.15u > /dev/null
 let fundamental_mhz = 40/(tr2-tr1)/1e6
 
 * A final frequency more than 10% off the fundamental is a wrong mode or a ring that never
-* settled, so settle_us then takes the whole 3 us record. So does a reference ring that ran
+* settled, so settle_us then takes the whole 2.5 us record. So does a reference ring that ran
 * before its enable, because its mode would then be no better known than the first one's.
 let mode_error_pct = 100*($final - fundamental_mhz)/fundamental_mhz
 let settle_us = $settle * 1e6
 if abs(mode_error_pct) > 10
-  let settle_us = 3
+  let settle_us = 2.5
 end
 if reference_start_us < 0.02
-  let settle_us = 3
+  let settle_us = 2.5
 end
 
 echo "final_mhz = $final"

@@ -230,8 +230,10 @@ and waited 0.5 us before measuring, and a whole CI run took 53 minutes. A 20 fF 
 that starts from the operating point at full supply, with the ring's enable rising at 20 ns, was
 within 0.01% of its final frequency 110 ns later at tt, ss_cold and ff_hot, where the ramped run
 needed 0.35 us. The trim benches, mismatch, tuning, power, channel and the startup bench's
-reference run now start that way and measure from 0.15 us. The startup bench's first run still
-starts from the 1 us supply ramp.
+reference run now start that way and measure from 0.15 us (mismatch from 0.1 us over ten
+periods, where both rings of a sample share the settling and read within 0.03% of the longer
+window). The drift bench measures ten periods a temperature. The startup bench's first run still
+starts from the 1 us supply ramp, and its record ends at 2.5 us.
 
 **A stepped capacitance held the step at 2 ps.** Started from the operating point, a slope run
 whose sensed capacitance was an expression in time took steps of 1 to 2 ps from t = 0, long
