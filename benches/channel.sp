@@ -111,11 +111,26 @@ echo "f_ring1_mhz = $&ring1_value"
 * column margin over the fixture's saturation voltage
 meas tran column_low min v(xchannel.col)
 meas tran column_mean avg v(xchannel.col)
+* The rings' edges ripple the shared ibias line, so the fixture's current is taken in 50 ns
+* means: its end value over the last 100 ns, and the saturation point where a mean first
+* reaches 99% of it.
 let fixture_current = -i(vcolumn)
-meas tran current_high find fixture_current at=2.15u
+meas tran current_high avg fixture_current from=2.05u to=2.15u
 let current_edge = 0.99*current_high
-meas tran saturation_time when fixture_current=$&current_edge cross=1
+let saturation_time = 2.15u
+let window_start = 0.15u
+while window_start < 2.1u
+  let window_end = window_start + 50n
+  meas tran window_current avg fixture_current from=$&window_start to=$&window_end > /dev/null
+  if window_current >= current_edge
+    let saturation_time = window_start + 25n
+    break
+  end
+  let window_start = window_end
+end
 let saturation_v = 0.8*(saturation_time - 0.15u)/2u
+let saturation_mv = saturation_v*1e3
+echo "saturation_mv = $&saturation_mv"
 let margin_value = (column_low - saturation_v)*1e3
 echo "col_margin_mv = $&margin_value"
 

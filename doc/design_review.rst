@@ -197,7 +197,7 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - serious
      - The four other nodes carry only their drawn wiring, so that the neighbour stepped from 25 to
        50 fF still lands at least 4 MHz above the victim at every corner (6.6 to 10 MHz in the
-       reset study, 4.9 to 8.1 MHz in the channel). The landing holds, but the electrode's reset still pulls the victim through
+       reset study, 4.0 to 7.6 MHz in the channel). The landing holds, but the electrode's reset still pulls the victim through
        the saline, and the crosstalk row stays open after three recorded attempts.
      - ``make ring-study`` and ``make ring-reset`` (``landing_mhz``, ``pull_khz``); ``crosstalk``
        at every corner (``gap_up_mhz``, ``gap_down_mhz``); ``make crosstalk-cases`` (alone and
@@ -219,7 +219,7 @@ now. "Not built yet" names the part that will cover it, and that part stands in
        configurations run side by side. A whole ``.ci/run`` on a clean clone took 3170 s, still
        above the 45-minute budget, so every trim bench now starts from the row's operating point
        (the ring settles 0.35 us sooner than after a supply ramp) and each capacitance is a
-       transient of its own.
+       transient of its own. The next whole run took 2311 s.
      - CI wall time, recorded in the README
    * - R23
      - The revised ring's highest frequency (code 127, 0 fF, 1.08 V) may pass the counter's

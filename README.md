@@ -41,17 +41,21 @@ The figures below are printed by `signoff run signoff/wicapring.toml` and
 (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V,
 85 C, bcs). Every bench that holds a pixel simulates the drawn pixel's extraction (capacitance
 only, Magic through `signoff`), with the bias network, mirror bank and TIA as schematics; the
-netlist column says which. Rows not met stand in `signoff/pending`.
+netlist column says which. Rows not met stand in `signoff/pending`. Every bench except the
+startup bench's first run starts the row from its operating point at full supply and raises the
+ring's enable at 20 ns. The ring is then within 0.01% of its final frequency 110 ns later, and the
+benches measure from 0.15 us (mismatch from 0.1 us). The startup bench starts from a 1 us supply
+ramp.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| tuning_low, f at code 1, 25 fF | <= 15 MHz | pixel extracted | 3.92 | 2.90 | 7.18 | met |
+| tuning_low, f at code 1, 25 fF | <= 15 MHz | pixel extracted | 4.49 | 3.13 | 7.21 | met |
 | tuning_high, f at code 127, 25 fF | >= 150 MHz | pixel extracted | 203.8 | 163.1 | 234.8 | met |
-| slope, least df/dC over 0 to 50 fF at 100 MHz | >= 400 kHz/fF | pixel extracted | 478.0 | 498.4 | 447.2 | met |
-| pixel_slope, the same on the drawn pixel alone | >= 400 kHz/fF | extracted | 481.6 | 497.2 | 453.2 | met |
-| drift, trimmed 80 MHz pixel, -20 to 85 C, worst of 1.08, 1.20, 1.32 V | <= 3% | pixel extracted | 1.04 | 1.67 | 1.68 | met |
-| f0_sigma, two pixels on one bias, 30 samples | <= 2% | pixel extracted | 0.557 | | | met |
-| crosstalk, 90 MHz victim, neighbour steps 25 fF either way | <= 100 kHz | pixel extracted | 538.4 | 924.4 | 527.9 | missed |
+| slope, least df/dC over 0 to 50 fF at 100 MHz | >= 400 kHz/fF | pixel extracted | 478.4 | 492.8 | 448.4 | met |
+| pixel_slope, the same on the drawn pixel alone | >= 400 kHz/fF | extracted | 482.4 | 497.2 | 452.8 | met |
+| drift, trimmed 80 MHz pixel, -20 to 85 C, worst of 1.08, 1.20, 1.32 V | <= 3% | pixel extracted | 1.04 | 1.67 | 1.67 | met |
+| f0_sigma, two pixels on one bias, 30 samples | <= 2% | pixel extracted | 0.555 | | | met |
+| crosstalk, 90 MHz victim, neighbour steps 25 fF either way | <= 100 kHz | pixel extracted | 518.5 | 925.7 | 364.0 | missed |
 | tia_gain | >= 2000 Ohm | schematic | 2724 | 3003 | 2446 | met |
 | tia_bandwidth | >= 250 MHz | schematic | 439 | 421 | 450 | met |
 | tia_phase_margin | >= 55 deg | schematic | 69.5 | 68.2 | 71.4 | met |
@@ -62,31 +66,35 @@ netlist column says which. Rows not met stand in `signoff/pending`.
 | model_error, counter, flow rows | | | | | | not built |
 | jitter (stretch) | <= 5 ps | | | | | not built |
 
-The drift row's nine points are 1.04, 0.62 and 0.78% at tt (1.08, 1.20 and 1.32 V), 1.67, 1.25
-and 0.87% at ss_cold, and 0.94, 1.35 and 1.68% at ff_hot, with the mix code at `MIX_NOM` = 6 and
+The drift row's nine points are 1.04, 0.61 and 0.77% at tt (1.08, 1.20 and 1.32 V), 1.67, 1.24
+and 0.87% at ss_cold, and 0.94, 1.35 and 1.67% at ff_hot, with the mix code at `MIX_NOM` = 6 and
 the trim at codes 34, 45 and 24.
 
 Other figures of the same run: the channel's column margin over the column source's saturation
-voltage is 270, 376 and 208 mV, the power run's ring ran at 99.5 MHz, and every startup ended in
-the fundamental mode (its reference run agrees within 0.013%).
+voltage is 273, 360 and 135 mV, the power run's ring ran at 99.5 MHz, and every startup ended in
+the fundamental mode (its reference run agrees within 0.013%). The ff_hot column margin read
+208 mV when the channel bench started from a supply ramp. From the operating point its saturation
+fixture carries 19.61 uA at the 0.8 V end of its column ramp against 19.17 uA before, so the 99%
+point, and with it the saturation voltage, moved up by 73 mV. We have not traced the cause
+further. The margin still holds the 50 mV of finding R8.
 
-The crosstalk row takes the worse of the step up and the step down. The step up moved the victim
-by 538.4, 924.4 and 527.9 kHz at tt, ss_cold and ff_hot, with the stepped
-neighbour 6.0, 4.9 and 8.1 MHz above it; the step down moved it by
-7.9, 50.3 and 118.4 kHz. The floor and near cases are a recorded run
+The crosstalk row takes the worse of the step up and the step down. Each case is a transient of
+its own, with the neighbour's capacitance held, and the victim's shift is taken against a
+reference transient with the neighbour at 25 fF. The step up moved the victim by 518.5, 925.7 and
+364.0 kHz at tt, ss_cold and ff_hot, with the stepped neighbour 5.3, 4.0 and 7.6 MHz above it; the
+step down moved it by 55.8, 32.4 and 34.7 kHz. The alone and near cases are a recorded run
 (`make crosstalk-cases`, below). The electrode's reset edge pulls the victim through the shared
 saline, and no ring studied holds the slope rows and this row together (`doc/failures.md`, three
 attempts), so the row stays in `signoff/pending` with this best figure. The figure moves with
-where the trim lands: in an earlier `signoff run signoff/wicapring.toml` of the same circuit, whose
-trims started from other codes and left the ss_cold victim at 88.9 MHz (codes 53 and 69) and the stepped neighbour 5.6 MHz above it, the step up moved the victim by
-482 kHz.
+where the trim lands and with how the bench takes it: the earlier bench, which stepped the
+neighbour inside one transient after a supply ramp, read 538.4, 924.4 and 527.9 kHz for the same
+circuit.
 
 That whole `.ci/run` on a clean clone (empty HOME) ended with SIGNOFF PASS for the pixel and
-SIGNOFF OPEN for the channel, and printed a CI wall time of 3170 s (53 minutes) on 8 cores, above
-the 45-minute budget. The two configurations run side by side. The crosstalk bench is the
-longest part: its row comes after the 30 mismatch samples in the specification's order, so it
-started 34 minutes into the run and then took 17 minutes (one or two trims, then the two steps
-side by side).
+SIGNOFF OPEN for the channel, and printed a CI wall time of 2311 s (38.5 minutes) on 8 cores,
+within the 45-minute budget. The two configurations run side by side. The crosstalk, channel and
+startup rows come last in the specification's order, and their runs (the crosstalk reference and
+two steps side by side at each corner, and the 2 us channel record) set the end of the run.
 
 ## Running it
 

@@ -148,9 +148,10 @@ Three attempts, each recorded:
 
 No variant holds both the slope row and the crosstalk row. The pixel keeps the 1 um reset
 without MIM loads, which holds the slope row with the drawn wiring, and the crosstalk row stays
-in `signoff/pending` with its best figure: 538.4, 924.4 and 527.9 kHz at tt, ss_cold and ff_hot
-with the extracted pixel (whole `.ci/run` on a clean clone), the neighbour landing 4.9 to 8.1 MHz
-above the victim.
+in `signoff/pending` with its best figure: 518.5, 925.7 and 364.0 kHz at tt, ss_cold and ff_hot
+with the extracted pixel (whole `.ci/run` on a clean clone, each case its own transient against a
+reference transient), the neighbour landing 4.0 to 7.6 MHz above the victim. The earlier bench,
+which stepped the neighbour inside one transient, read 538.4, 924.4 and 527.9 kHz.
 
 **Plate coupling above its budget.** The kit's TopMetal2 sidewall figure
 (227.3/(s + 1.893) aF/um) gives 0.76 fF over 40 um at a 10 um gap, against a 0.5 fF budget. The
@@ -251,3 +252,11 @@ not settled. The bench now measures the third and fourth periods after enable.
 singular matrix at a node of the bank's fixed rsil string while it stepped gmin, then converged.
 The trim benches counted the warning as a failed run. They now fail a run on an error or a time
 step too small, which ngspice prints whenever an operating point or a transient really fails.
+
+**Column margin read from one instant.** The channel bench took the saturation fixture's end
+current at one time point and its saturation point at the first instant that the current
+crossed 99% of it. The fixture shares the ibias line, which the rings' edges ripple, so the
+ff_hot margin read 208 mV from a supply-ramp start and 135 mV from the operating point, although
+a fixture held at a static 0.8 V carried 19.47 and 19.49 uA after the two starts. The end
+current is now the mean of the last 100 ns, and the saturation point is the first 50 ns mean
+that reaches 99% of it.
