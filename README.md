@@ -71,12 +71,11 @@ and 0.87% at ss_cold, and 0.94, 1.35 and 1.67% at ff_hot, with the mix code at `
 the trim at codes 34, 45 and 24.
 
 Other figures of the same run: the channel's column margin over the column source's saturation
-voltage is 273, 360 and 135 mV, the power run's ring ran at 99.5 MHz, and every startup ended in
-the fundamental mode (its reference run agrees within 0.013%). The ff_hot column margin read
-208 mV when the channel bench started from a supply ramp. From the operating point its saturation
-fixture carries 19.61 uA at the 0.8 V end of its column ramp against 19.17 uA before, so the 99%
-point, and with it the saturation voltage, moved up by 73 mV. We have not traced the cause
-further. The margin still holds the 50 mV of finding R8.
+voltage is 226, 352 and 86 mV, against the 50 mV of finding R8. The margin is taken from a spare
+column source whose column ramps slowly over the record, its current in 50 ns means, because the
+rings' edges ripple the shared ibias line (an earlier bench that read the current at one instant
+gave 135 to 208 mV at ff_hot, `doc/failures.md`). The power run's ring ran at 99.5 MHz, and every
+startup ended in the fundamental mode (its reference run agrees within 0.013%).
 
 The crosstalk row takes the worse of the step up and the step down. Each case is a transient of
 its own, with the neighbour's capacitance held, and the victim's shift is taken against a
@@ -91,7 +90,7 @@ neighbour inside one transient after a supply ramp, read 538.4, 924.4 and 527.9 
 circuit.
 
 That whole `.ci/run` on a clean clone (empty HOME) ended with SIGNOFF PASS for the pixel and
-SIGNOFF OPEN for the channel, and printed a CI wall time of 2311 s (38.5 minutes) on 8 cores,
+SIGNOFF OPEN for the channel, and printed a CI wall time of 2258 s (37.6 minutes) on 8 cores,
 within the 45-minute budget. The two configurations run side by side. The crosstalk, channel and
 startup rows come last in the specification's order, and their runs (the crosstalk reference and
 two steps side by side at each corner, and the 2 us channel record) set the end of the run.
@@ -190,11 +189,11 @@ file headed by the command that made it.
 | Ring frequency and electrode swing against C_sen, 0 to 60 fF, code 45, three corners, first revised ring with 2 fF MIM loads, schematic | `runs/ring_sweep.txt` | at tt 128.5 MHz at 0 fF to 88.5 MHz at 60 fF, local slope 994 to 442 kHz/fF at this fixed bias; the electrode resets to within 7.6 mV of vss at every point and rises to 0.91 to 1.18 V; ss_cold and ff_hot in the file |
 | Ring drift at constant current (7.5 uA), three corners at 1.08 and 1.32 V, first revised ring with 2 fF MIM loads, schematic | `runs/ring_drift.txt` | -273 and -350 ppm/K at tt, -234 and -302 at ss, -352 and -429 at ff (1.08 and 1.32 V), a band of 195 ppm/K over the six points, which the mix code and the mirror's own TC centre |
 | Highest ring frequency (code 127, 0 fF, 1.08 V) for the self-test counter, pixel extracted | `runs/counter_clock.txt` | 190.8 MHz at ss_cold, 226.9 MHz at tt and 1.08 V, 249.0 MHz at ff, 1.08 V and 85 C; a ring-clock constraint 20% above the highest is 299 MHz, so the counter's divide-by-4 prescaler needs no change (finding R23) |
-| Crosstalk bench's floor and near cases, three corners, pixel extracted (`make crosstalk-cases`) | `runs/crosstalk_cases.txt` | with no step the victim moved 74.3, 4.8 and 17.3 kHz at tt, ss_cold and ff_hot; with the neighbour at the code that lands it on the victim (0.42, 0.006 and 0.14 MHz apart) it moved 913, 233 and 1011 kHz |
-| Drift bench on ten fixed-seed mismatch samples, tt, 1.20 V, pixel extracted (`make drift-mismatch`) | `runs/drift_mismatch.txt` | 0.55 to 1.67% against the 3% row; the trim took codes 33 to 37, and the samples that needed the higher codes drifted most |
+| Crosstalk bench's alone and near cases, three corners, pixel extracted (`make crosstalk-cases`) | `runs/crosstalk_cases.txt` | with the neighbour stopped the victim sat 84.5, 7.2 and 18.4 kHz from its reference (neighbour running at 25 fF, 20 MHz away) at tt, ss_cold and ff_hot; with the neighbour at the code that lands it on the victim (0.30, 0.24 and 0.19 MHz apart) it moved 256, 93 and 847 kHz |
+| Drift bench on ten fixed-seed mismatch samples, tt, 1.20 V, pixel extracted (`make drift-mismatch`) | `runs/drift_mismatch.txt` | 0.54 to 1.67% against the 3% row; the trim took codes 33 to 37, and the drift rose with the code (0.54 to 0.59% at 33, 1.67% at 37) |
 | Bank resistance and TC for every mix code, tt, ss_cold, ff_hot | `runs/rbank_tc.txt` | R0 20.00 kOhm at tt for every code, TC steps at most 122 ppm/K |
 | Start-up from a 20 us ramp at ss_cold (finding R2), first ring | `runs/startup_slow.txt` | the ring settled within 1% of its final 72.3 MHz at 19.6 us of the 20 us ramp; not run again with the revised ring |
-| Block benches at the four crossings, pixel extracted | `runs/crossings.txt` | every row of these benches holds at all four crossings: tuning 2.97 to 7.50 MHz at code 1 and 153.2 to 220.2 MHz at code 127 (153.2 at ss, 1.08 V, 85 C is the least margin of the tuning row), tone_min 19.9 to 25.6 mV, column margin 152 to 390 mV, TIA 2431 Ohm, 377 MHz and 66.9 deg at worst, bias loop 68.7 deg at worst, startup within 1.02 us in the fundamental mode |
+| Block benches at the four crossings, pixel extracted | `runs/crossings.txt` | every row of these benches holds at all four crossings: tuning 3.76 to 7.53 MHz at code 1 and 153.2 to 220.2 MHz at code 127 (153.2 at ss, 1.08 V, 85 C is the least margin of the tuning row), tone_min 19.9 to 25.6 mV, column margin 67 to 353 mV (67 mV at ff with res wcs and 85 C, against R8's 50 mV), TIA 2431 Ohm, 377 MHz and 66.9 deg at worst, bias loop 68.7 deg at worst, startup within 1.02 us in the fundamental mode |
 | Two abutted drawn pixels | `runs/plate_pair.txt` | Magic extracts no capacitor between the two plates across the grounded guard, so the two-pixel benches keep the kit's sidewall figure of 0.76 fF |
 
 The crossings of the specification's ranges are corners of `runs/extra.toml`: ss and ff at

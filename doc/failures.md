@@ -259,4 +259,5 @@ crossed 99% of it. The fixture shares the ibias line, which the rings' edges rip
 ff_hot margin read 208 mV from a supply-ramp start and 135 mV from the operating point, although
 a fixture held at a static 0.8 V carried 19.47 and 19.49 uA after the two starts. The end
 current is now the mean of the last 100 ns, and the saturation point is the first 50 ns mean
-that reaches 99% of it.
+that reaches 99% of it. The margin then reads 226, 352 and 86 mV at tt, ss_cold and ff_hot, so
+the instant reading had overstated it at ff_hot.
