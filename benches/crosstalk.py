@@ -36,8 +36,7 @@ def deck(codes, neighbour_ff, periods, record, coarse=False, neighbour_on=True):
     """Both rows on one column, the neighbour's capacitance held; one measure window after the settle."""
     stop = SETTLE + record
     lines = supply() + row(0, codes[0]) + row(1, codes[1], enable=int(neighbour_on), select=1) + column()
-    # 1 aF at least: ngspice stopped on a capacitor of exactly zero
-    lines += electrodes(["electrode0", "electrode1"], [25e-15, max(neighbour_ff, 0.001) * 1e-15])
+    lines += electrodes(["electrode0", "electrode1"], [25e-15, neighbour_ff * 1e-15])
     lines += [".control", "save v(xpixel0.ring_out) v(xpixel1.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
     lines += [f"tran 100p {stop:.6g} 0 100p",
               f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]

@@ -48,8 +48,7 @@ def deck(current, capacitance_ff, coarse=False):
     lines += [f"irow_p vp 0 {current:.6g}", f"irow_n vdd vn {current:.6g}",
               "xpixel en_0 sel_0 vp vn electrode col tap ibias vdd 0 pixel",
               "ccol col 0 1p", "rcol col col_fixed 100", "vcol col_fixed 0 0.55", "ctap tap 0 40f"]
-    # 1 aF at least: ngspice stopped on a capacitor of exactly zero
-    lines += electrodes(["electrode"], [max(capacitance_ff, 0.001) * 1e-15])
+    lines += electrodes(["electrode"], [capacitance_ff * 1e-15])
     lines += [".control", "save v(xpixel.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
     lines += [f"tran 100p {stop:.6g} 0 100p",
               f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]

@@ -29,8 +29,7 @@ def deck(code, vref, capacitance_ff, coarse=False):
     """One transient at one sensed capacitance, measured after the settle."""
     stop = SETTLE + WINDOW
     lines = supply(vref=vref) + row(0, code) + column()
-    # 1 aF at least: ngspice stopped on a capacitor of exactly zero
-    lines += electrodes(["electrode0"], [max(capacitance_ff, 0.001) * 1e-15])
+    lines += electrodes(["electrode0"], [capacitance_ff * 1e-15])
     lines += [".control", "save v(xpixel0.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
     lines += [f"tran 100p {stop:.6g} 0 100p",
               f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]

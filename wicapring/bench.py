@@ -154,13 +154,15 @@ def supply(level="{vdd}", vref=VREF_NOMINAL):
 def electrodes(plates, capacitances, shared=True):
     """The bench's model of the cell above each plate: passivation, double layer and saline.
 
-    The double layer's charge-transfer resistance (1 GOhm) is there to give its node a DC path.
+    The double layer's charge-transfer resistance (1 GOhm) is there to give its node a DC path, and
+    C_sen never falls below 1 aF, because a sensed capacitor of exactly zero once stopped ngspice
+    with 'timestep too small' at ss_cold.
 
     With shared saline, the plates' spreading resistances meet in the solution that lies over both
     of them."""
     lines = []
     for index, (plate, capacitance) in enumerate(zip(plates, capacitances)):
-        value = f"{capacitance:.6g}"
+        value = f"{max(capacitance, 1e-18):.6g}"
         lines.append(f"csen{index} {plate} surface{index} c={value}")
         lines.append(f"cdl{index} surface{index} layer{index} 160p")
         lines.append(f"rct{index} surface{index} layer{index} 1g")
