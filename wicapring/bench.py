@@ -137,9 +137,9 @@ def supply(level="{vdd}", vref=VREF_NOMINAL):
     """The supply through 1 Ohm and 1 nH, the ibias and vref pins, and the enable edge.
 
     A trim bench measures the ring in its steady state, so it starts from the row's operating point
-    at full supply with the ring stopped, and enable_s rises at ENABLE_AT. The ring is then within
-    0.01% of its final frequency 110 ns later at tt, ss_cold and ff_hot (a 20 fF run at 100 MHz),
-    where a start from a supply ramp took 0.35 us. Start-up from the supply ramp is the startup bench's."""
+    at full supply with the ring stopped, and enable_s rises at ENABLE_AT. In scratch runs (20 fF,
+    100 MHz, doc/failures.md) the ring was within 0.01% of its final frequency 110 ns later at tt,
+    ss_cold and ff_hot, where a start from a supply ramp took 0.35 us. Start-up from the supply ramp is the startup bench's."""
     return [f".param vsupply={level} vref={vref:.6g}",
             "vsupply supply_s 0 dc {vsupply}",
             "rsupply supply_s supply_l 1",

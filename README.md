@@ -43,8 +43,8 @@ The figures below are printed by `signoff run signoff/wicapring.toml` and
 only, Magic through `signoff`), with the bias network, mirror bank and TIA as schematics; the
 netlist column says which. Rows not met stand in `signoff/pending`. Every bench except the
 startup bench's first run starts the row from its operating point at full supply and raises the
-ring's enable at 20 ns. The ring is then within 0.01% of its final frequency 110 ns later, and the
-benches measure from 0.15 us (mismatch from 0.1 us). The startup bench starts from a 1 us supply
+ring's enable at 20 ns. In scratch runs at the three corners (`doc/failures.md`) the ring was then
+within 0.01% of its final frequency 110 ns later, and the benches measure from 0.15 us (mismatch from 0.1 us). The startup bench starts from a 1 us supply
 ramp.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
@@ -163,7 +163,7 @@ mirror's own terms, and the copy of I_D into the vp diode is cascoded so that it
 not follow the supply. Drift runs at the nine points with each mix code tried are in
 `doc/failures.md`. `MIX_NOM` = 6 (-331 ppm/K at tt) is the minimax of those runs, made on the
 schematic pixel with its 2 fF ring loads: the worst deviation was 1.70% at ss_cold and 1.08 V, and
-one code either way raised it to about 2.2%. With the extracted pixel the same code gives 1.68% at
+one code either way raised it to about 2.2%. With the extracted pixel the same code gives 1.67% at
 worst (ff_hot, 1.32 V, in the CI run of the Results). It is one code for every die, with no rule
 from the trim (`wicapring/bench.py` and the mix pins of every deck).
 

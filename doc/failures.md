@@ -112,7 +112,8 @@ extracted figures).
 the drawn pixel's ring nodes carried 5.3 to 7.4 fF of wiring on top of the MIMs, and pixel_slope
 read 424.7, 430.8 and 397.6 kHz/fF at tt, ss_cold and ff_hot (whole `.ci/run` on a clean clone).
 The MIMs and their wiring were removed, so the nodes carry 3.3 to 5.7 fF of wiring alone, and
-`signoff run signoff/pixel.toml` gives 481.6, 497.2 and 453.2 kHz/fF on the extraction.
+`signoff run signoff/pixel.toml` gave 481.6, 497.2 and 453.2 kHz/fF on the extraction (482.4,
+497.2 and 452.8 once its benches started from the operating point).
 
 **The strong reset pulls the neighbour's victim (open after three attempts).** The trims of a
 first crosstalk run with the revised ring (`signoff sim signoff/wicapring.toml crosstalk --corner
@@ -227,37 +228,40 @@ in its own transient from its own ramp, the shift is taken against the 25 fF win
 the step, and the four run side by side.
 
 **CI spent most of each transient settling.** Every trim bench started its row from a supply ramp
-and waited 0.5 us before measuring, and a whole CI run took 53 minutes. A 20 fF run at 100 MHz
+and waited 0.5 us before measuring, and a whole CI run took 53 minutes. In scratch runs (the
+slope bench's deck at tt, ss_cold and ff_hot, edited by hand and not kept), a 20 fF run at 100 MHz
 that starts from the operating point at full supply, with the ring's enable rising at 20 ns, was
 within 0.01% of its final frequency 110 ns later at tt, ss_cold and ff_hot, where the ramped run
 needed 0.35 us. The trim benches, mismatch, tuning, power, channel and the startup bench's
 reference run now start that way and measure from 0.15 us (mismatch from 0.1 us over ten
-periods, where both rings of a sample share the settling and read within 0.03% of the longer
-window). The drift bench measures ten periods a temperature. The startup bench's first run still
+periods, where both rings of a sample share the settling: three samples read within 0.03% of
+the longer window in a `signoff sim` run with `--samples 3`). The drift bench measures ten periods a temperature. The startup bench's first run still
 starts from the 1 us supply ramp, and its record ends at 2.5 us.
 
-**A stepped capacitance held the step at 2 ps.** Started from the operating point, a slope run
+**A stepped capacitance held the step at 2 ps.** Started from the operating point, a slope bench run
 whose sensed capacitance was an expression in time took steps of 1 to 2 ps from t = 0, long
 before the first step, and did not finish 0.75 us in 16 minutes (the same run with a constant
-capacitance took 11 s for 0.2 us). Each capacitance of the slope and pixel_slope benches, and
+capacitance took 11 s for 0.2 us in a scratch run, not kept). Each capacitance of the slope and pixel_slope benches, and
 each case of the crosstalk bench, is now its own transient with a constant capacitance, and the
 transients run side by side.
 
 **tuning_low read low after a ramp.** At code 1 (0.16 uA) the tuning bench measured three
 periods 1 us after its 1 us supply ramp and read 3.92 MHz at tt. Started from the operating
-point, the same row read 4.49 MHz and stayed within 0.03% of it over 11 us, so the ramped run had
-not settled. The bench now measures the third and fourth periods after enable.
+point, the same row read 4.49 MHz, and a scratch run of the same deck to 12 us (not kept) stayed
+within 0.03% of it, so the ramped run had not settled. The bench now measures the third and fourth periods after enable.
 
 **A gmin-stepping warning voided the drift bench.** From the operating point, ngspice warned of a
 singular matrix at a node of the bank's fixed rsil string while it stepped gmin, then converged.
 The trim benches counted the warning as a failed run. They now fail a run on an error or a time
-step too small, which ngspice prints whenever an operating point or a transient really fails.
+step too small, as ngspice printed when the tuning deck's operating point really failed at tt
+(its electrode node had no DC path), or on a missing figure.
 
 **Column margin read from one instant.** The channel bench took the saturation fixture's end
 current at one time point and its saturation point at the first instant that the current
 crossed 99% of it. The fixture shares the ibias line, which the rings' edges ripple, so the
 ff_hot margin read 208 mV from a supply-ramp start and 135 mV from the operating point, although
-a fixture held at a static 0.8 V carried 19.47 and 19.49 uA after the two starts. The end
+in scratch runs of the two decks with the fixture's column held at a static 0.8 V (not kept) it
+carried 19.47 and 19.49 uA after the two starts. The end
 current is now the mean of the last 100 ns, and the saturation point is the first 50 ns mean
 that reaches 99% of it. The margin then reads 226, 352 and 86 mV at tt, ss_cold and ff_hot, so
 the instant reading had overstated it at ff_hot.
