@@ -220,7 +220,7 @@ now. "Not built yet" names the part that will cover it, and that part stands in
        configurations run side by side. A whole ``.ci/run`` on a clean clone took 3170 s, still
        above the 45-minute budget, so every trim bench now starts from the row's operating point
        (the ring settles 0.35 us sooner than after a supply ramp) and each capacitance is a
-       transient of its own. The whole run now takes 2068 to 2258 s.
+       transient of its own. The whole run now takes 2068 to 2321 s (three whole runs).
      - CI wall time, recorded in the README
    * - R23
      - The revised ring's highest frequency (code 127, 0 fF, 1.08 V) may pass the counter's

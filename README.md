@@ -90,8 +90,8 @@ neighbour inside one transient after a supply ramp, read 538.4, 924.4 and 527.9 
 circuit.
 
 That whole `.ci/run` on a clean clone (empty HOME) ended with SIGNOFF PASS for the pixel and
-SIGNOFF OPEN for the channel, and printed a CI wall time of 2068 s (34.5 minutes) on 8 cores,
-within the 45-minute budget (2258 s in the run before, with the same figures). The two configurations run side by side. The crosstalk, channel and
+SIGNOFF OPEN for the channel, and printed a CI wall time of 2321 s (38.7 minutes) on 8 cores,
+within the 45-minute budget (2068 and 2258 s in the two whole runs before, with the same figures). The two configurations run side by side. The crosstalk, channel and
 startup rows come last in the specification's order, and their runs (the crosstalk reference and
 two steps side by side at each corner, and the 2 us channel record) set the end of the run.
 
