@@ -1,6 +1,5 @@
 channel: two rows in their own slots on one column, 2 us of the TIA output
 .include spice/bias.spice
-.include spice/pixel.spice
 .include spice/wicapring.spice
 
 * slots 60 and 110 MHz at 25 fF; the electrodes sit at opposite ends of their ranges, which brings

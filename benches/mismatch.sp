@@ -1,7 +1,6 @@
 * mismatch: two pixels on one row bias, no sensed capacitance, one ring enabled at a time
 
 .include spice/bias.spice
-.include spice/pixel.spice
 .include spice/tia.spice
 
 .param bit0=1 bit1=0 bit2=1 bit3=0 bit4=0 bit5=1 bit6=0

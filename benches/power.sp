@@ -1,6 +1,5 @@
 power: one row with its pixel near 100 MHz, the TIA, and the self-test tap selected
 .include spice/bias.spice
-.include spice/pixel.spice
 
 * supply and reference pins; the ring starts from the operating point when enable rises at 20 ns
 vsupply supply_s 0 {vdd}

@@ -1,7 +1,6 @@
 * startup: one row from a 1 us supply ramp at about 100 MHz
 
 .include spice/bias.spice
-.include spice/pixel.spice
 .include spice/tia.spice
 
 .param csen=25f

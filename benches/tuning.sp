@@ -1,7 +1,6 @@
 * tuning: one row at ratio codes 1 and 127, 25 fF on the electrode
 
 .include spice/bias.spice
-.include spice/pixel.spice
 .include spice/tia.spice
 
 .param csen=25f

@@ -9,7 +9,8 @@ import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("spice/bias.spice", "spice/pixel.spice", "spice/wicapring.spice")
+# Levels above the cells; signoff supplies every cell, the drawn pixel as extracted
+LEVELS = ("spice/bias.spice", "spice/wicapring.spice")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 # Resistor mix for every die, the minimax over the nine drift runs (doc/failures.md, choosing MIX_NOM)

@@ -1,6 +1,5 @@
 * ring_drift: ring frequency at a constant, temperature-independent starving current
 
-.include spice/pixel.spice
 
 .param csen=25f
 .param idrive=7.5u

@@ -1,7 +1,6 @@
 * ring_max: the ring's highest frequency, ratio code 127 with no sensed capacitance
 
 .include spice/bias.spice
-.include spice/pixel.spice
 .include spice/tia.spice
 
 .param csen=0

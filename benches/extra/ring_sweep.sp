@@ -1,7 +1,6 @@
 * ring_sweep: ring frequency against sensed capacitance at a fixed ratio code
 
 .include spice/bias.spice
-.include spice/pixel.spice
 .include spice/tia.spice
 
 .param csen=0
