@@ -16,11 +16,11 @@ ibias_s 0 ibias 10u
 ribias ibias 0 10meg
 venable enable_s 0 pwl(0 0 20n 0 21n {vdd})
 
-* static pins: en, sel low, MIX_NOM 6, ratio 25 and 50
+* static pins: en, sel low, MIX_NOM 5, ratio 25 and 50
 ren0 enable_s en0 1k
 rsel0 0 sel0 1k
-rmix0_0 0 mix0_0 1k
-rmix0_1 supply_s mix0_1 1k
+rmix0_0 supply_s mix0_0 1k
+rmix0_1 0 mix0_1 1k
 rmix0_2 supply_s mix0_2 1k
 rmix0_3 0 mix0_3 1k
 rmix0_4 0 mix0_4 1k
@@ -33,8 +33,8 @@ rratio0_5 0 ratio0_5 1k
 rratio0_6 0 ratio0_6 1k
 ren1 enable_s en1 1k
 rsel1 0 sel1 1k
-rmix1_0 0 mix1_0 1k
-rmix1_1 supply_s mix1_1 1k
+rmix1_0 supply_s mix1_0 1k
+rmix1_1 0 mix1_1 1k
 rmix1_2 supply_s mix1_2 1k
 rmix1_3 0 mix1_3 1k
 rmix1_4 0 mix1_4 1k

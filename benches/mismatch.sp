@@ -4,7 +4,7 @@
 .include spice/tia.spice
 
 .param bit0=1 bit1=0 bit2=1 bit3=0 bit4=0 bit5=1 bit6=0
-.param mix0=0 mix1=1 mix2=1 mix3=0 mix4=0
+.param mix0=1 mix1=0 mix2=1 mix3=0 mix4=0
 
 * supply from the operating point; the enabled ring starts at 20 ns
 Vsup vsup 0 {vdd}
@@ -34,7 +34,7 @@ Rr5 r5s ratio5 1k
 Vr6 r6s 0 {vdd*bit6}
 Rr6 r6s ratio6 1k
 
-* resistor mix, MIX_NOM 6
+* resistor mix, MIX_NOM 5
 Vm0 m0s 0 {vdd*mix0}
 Rm0 m0s mix0 1k
 Vm1 m1s 0 {vdd*mix1}

@@ -2,14 +2,13 @@
 """Least |df/dC| of the drawn pixel alone from 0 to 50 fF, its row current set for 100 MHz at each point."""
 
 import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import wicapring.bench as bench  # noqa: E402
-from wicapring.bench import (SETTLE, Environment, SimulationError, electrodes, frequency_measure, pins,  # noqa: E402
-                             supply)
+from wicapring.bench import (SETTLE, Environment, SimulationError, electrodes, frequency_measure,  # noqa: E402
+                             pixel_on_current, supply)
 
 TARGET_MHZ = 100.0
 TOLERANCE = 0.003
@@ -29,25 +28,10 @@ MAX_STEP = 1.5
 bench.LEVELS = ()
 
 
-def row_diodes():
-    """The mirror bank's row diodes (vn diode and vp diode), each on an ideal row current."""
-    text = (bench.ROOT / "spice/mirror_bank.spice").read_text().lower()
-    lines = []
-    for name, node, model, ground in (("xdp", "vp", "sg13_lv_pmos", "vdd vdd"), ("xdn", "vn", "sg13_lv_nmos", "0 0")):
-        match = re.search(rf"^{name}\s+{node}\s+{node}\s+\S+\s+\S+\s+{model}\s+(.*)$", text, re.M)
-        if not match:
-            raise SimulationError(f"no {node} row diode in spice/mirror_bank.spice")
-        lines.append(f"{name} {node} {node} {ground} {model} {match[1]}")
-    return lines
-
-
 def deck(current, capacitance_ff, coarse=False):
     """One transient at one sensed capacitance while the row current stays put."""
     stop = SETTLE + WINDOW
-    lines = supply() + pins("en", 1, 1, high="enable_s") + pins("sel", 0, 1) + row_diodes()
-    lines += [f"irow_p vp 0 {current:.6g}", f"irow_n vdd vn {current:.6g}",
-              "xpixel en_0 sel_0 vp vn electrode col tap ibias vdd 0 pixel",
-              "ccol col 0 1p", "rcol col col_fixed 100", "vcol col_fixed 0 0.55", "ctap tap 0 40f"]
+    lines = supply() + pixel_on_current(current)
     lines += electrodes(["electrode"], [capacitance_ff * 1e-15])
     lines += [".control", "save v(xpixel.ring_out) v(vdd)"] + ["option reltol=1e-3"] * coarse
     lines += [f"tran 100p {stop:.6g} 0 100p",

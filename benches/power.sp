@@ -11,11 +11,11 @@ ibias_s 0 ibias 10u
 ribias ibias 0 10meg
 venable enable_s 0 pwl(0 0 20n 0 21n {vdd})
 
-* static pins: en and sel high, MIX_NOM 6, ratio 45
+* static pins: en and sel high, MIX_NOM 5, ratio 45
 ren enable_s en 1k
 rsel supply_s sel 1k
-rmix0 0 mix0 1k
-rmix1 supply_s mix1 1k
+rmix0 supply_s mix0 1k
+rmix1 0 mix1 1k
 rmix2 supply_s mix2 1k
 rmix3 0 mix3 1k
 rmix4 0 mix4 1k

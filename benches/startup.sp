@@ -5,7 +5,7 @@
 
 .param csen=25f
 .param bit0=1 bit1=0 bit2=1 bit3=1 bit4=0 bit5=1 bit6=0
-.param mix0=0 mix1=1 mix2=1 mix3=0 mix4=0
+.param mix0=1 mix1=0 mix2=1 mix3=0 mix4=0
 
 * supply ramp; the reference run starts at full supply
 Vsup vsup 0 pwl(0 {vdd*held} 1u {vdd})
@@ -35,7 +35,7 @@ Rr5 r5s ratio5 1k
 Vr6 r6s 0 {vdd*bit6}
 Rr6 r6s ratio6 1k
 
-* resistor mix, MIX_NOM 6
+* resistor mix, MIX_NOM 5
 Vm0 m0s 0 {vdd*mix0}
 Rm0 m0s mix0 1k
 Vm1 m1s 0 {vdd*mix1}

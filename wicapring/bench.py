@@ -14,7 +14,7 @@ LEVELS = ("spice/bias.spice", "spice/wicapring.spice")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 # Resistor mix for every die, the minimax over the nine drift runs (doc/failures.md, choosing MIX_NOM)
-MIX_NOM = 6
+MIX_NOM = 5
 RATIO_MAX = 127
 RATIO_BITS = 7
 MIX_BITS = 5
@@ -95,11 +95,12 @@ class Environment:
             raise SimulationError(f"{name}: no {', '.join(missing)} in {log}")
         return {figure: found[figure.lower()] for figure in figures}
 
-    def simulate_together(self, runs):
-        """Several independent decks side by side, one ngspice each; their figures in the same order."""
+    def simulate_together(self, runs, workers=None):
+        """Several independent decks side by side, one ngspice each (at most `workers` at once); their
+        figures in the same order."""
         if not self.started:
             self.start()
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(runs), workers or len(runs))) as pool:
             futures = [pool.submit(self.simulate, name, body, figures) for name, body, figures in runs]
             return [future.result() for future in futures]
 
@@ -185,6 +186,33 @@ def row(index, ratio, mix=MIX_NOM, enable=1, select=0):
     ratio_pins = " ".join(f"ratio{index}_{bit}" for bit in range(RATIO_BITS))
     lines.append(f"xbias{index} vref ibias {mix_pins} {ratio_pins} vp{index} vn{index} vdd 0 bias")
     lines.append(f"xpixel{index} en{index}_0 sel{index}_0 vp{index} vn{index} electrode{index} col tap ibias vdd 0 pixel")
+    return lines
+
+
+def row_diodes():
+    """The mirror bank's row diodes and row decoupling, copied from the bank's schematic, with the
+    row lines' wire loads."""
+    text = (ROOT / "spice/mirror_bank.spice").read_text().lower()
+    lines = []
+    for name, node, model, ground in (("xdp", "vp", "sg13_lv_pmos", "vdd vdd"), ("xdn", "vn", "sg13_lv_nmos", "0 0")):
+        match = re.search(rf"^{name}\s+{node}\s+{node}\s+\S+\s+\S+\s+{model}\s+(.*)$", text, re.M)
+        if not match:
+            raise SimulationError(f"no {node} row diode in spice/mirror_bank.spice")
+        lines.append(f"{name} {node} {node} {ground} {model} {match[1]}")
+    for name, node, ground in (("xcvp", "vp", "vdd"), ("xcvn", "vn", "0")):
+        match = re.search(rf"^{name}\s+{node}\s+\S+\s+cap_cmim\s+(.*)$", text, re.M)
+        if not match:
+            raise SimulationError(f"no {node} decoupling in spice/mirror_bank.spice")
+        lines.append(f"{name} {node} {ground} cap_cmim {match[1]}")
+    return lines + ["cw_vp vp 0 50f", "cw_vn vn 0 50f"]
+
+
+def pixel_on_current(current):
+    """The pixel alone on an ideal row current through its row diodes, its column held at 0.55 V."""
+    lines = pins("en", 1, 1, high="enable_s") + pins("sel", 0, 1) + row_diodes()
+    lines += [f"irow_p vp 0 {current:.6g}", f"irow_n vdd vn {current:.6g}",
+              "xpixel en_0 sel_0 vp vn electrode col tap ibias vdd 0 pixel",
+              "ccol col 0 1p", "rcol col col_fixed 100", "vcol col_fixed 0 0.55", "ctap tap 0 40f"]
     return lines
 
 

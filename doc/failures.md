@@ -53,12 +53,39 @@ the same DC run the ratio's TC then moved by 51 ppm/K across the supply instead 
 |---|---|---|---|---|---|---|
 | 1 | revised ring, plain vp copy | 10 (+123 ppm/K) | 0.97 / 1.80 / 2.52% | not run | not run | 2.52% at tt |
 | 2 | revised ring, cascoded vp copy | 6 (-331 ppm/K) | 1.13 / 0.66 / 0.73% | 1.70 / 1.30 / 0.91% | 0.93 / 1.31 / 1.64% | 1.70% |
+| 3 | drawn pixel, low-voltage cascoded master and outputs | 6 (-331 ppm/K) | 0.63 / 0.69 / 0.93% | 1.04 / 0.88 / 0.64% | 1.31 / 1.59 / 1.83% | 1.83% at ff_hot |
+| 4 | the same | 5 (-444 ppm/K) | 1.05 / 0.77 / 0.56% | 1.45 / 1.27 / 1.03% | 0.85 / 1.11 / 1.35% | 1.45% at ss_cold |
 
 Code 6 came from attempt 1's TC at 1.20 V less the copy's change. In attempt 2 the deviation
 at ss_cold and 1.08 V is a rise with temperature and the one at ff_hot and 1.32 V a fall, so one
 code step (about 113 ppm/K) moves one of them up by about 0.6 points: to first order, code 5 gives
 about 2.2% at ss_cold and 1.08 V and code 7 about 2.3% at ff_hot and 1.32 V. These two were not
-run. Code 6 is the minimax and holds every die with no rule from the trim.
+run. Code 6 was the minimax and held every die with no rule from the trim.
+
+Attempts 3 and 4 followed the mirror's cascodes (next entry), which took the mirror's own supply
+term out of the row. The ff_hot deviation at 1.32 V then became the worst, a fall with
+temperature, so the mix moved one code down, which raised the current's TC by about 113 ppm/K.
+Code 5 is the minimax of the two runs (1.45%), and code 4 would move the ss_cold point at
+1.08 V to about 1.9% by the same step.
+
+**The mirror's ratio moved with the outputs' drain voltage.** The first model bench
+(`signoff sim signoff/wicapring.toml model` at the three corners) read the row 1.6 to 1.9% slow at
+ss_cold and 1.7 to 2.1% fast at ff_hot against the design ratio code/48. A DC run of the bias
+network (scratch deck, one row at its 100 MHz code) showed why: the master ran at V_SD = V_SG
+(0.35 to 0.47 V), while each output ran at vdd less the summing node (0.26 V at ss_cold, 0.78 V
+at ff_hot), so the vn diode carried 2.0% too little at ss_cold and 1.9% too much at ff_hot, and
+the copy into the vp diode added 0.8% either way. Longer units (3u/6u) only halved it. The master
+and every output now have a low-voltage cascode whose gate (pcas) follows vdd from a long PMOS
+diode, so every unit runs at the same V_SD, and the copy's cascode pair is 64u/2u. In the same DC
+run the vn diode is within 0.21% of code/48 at the three corners and the vp diode within 0.83%
+(ff_hot), against 2.0 and 2.8% before.
+
+**The ring's fixture on an ideal current had no row decoupling.** The model bench fits its ring
+terms on the pixel fed by ideal row currents through copies of the row diodes. Without the row
+lines' 0.94 pF MIM capacitors and wire loads, the ring's edges kicked vp, and the row ran 0.4%
+(0 fF) to 1.0% (50 fF) faster than the fit at tt. The fixture now carries the mirror bank's
+decoupling and the 50 fF loads, and the error no longer grows with C_sen (within 0.2 points over
+0 to 50 fF at tt). The pixel_slope bench uses the same fixture.
 
 ## Pixel
 
