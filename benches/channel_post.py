@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from wicapring.analysis import AnalysisError, read_record, tone_near  # noqa: E402
+from wicapring.analysis import AnalysisError, find_rows, read_record  # noqa: E402
 
 TOLERANCE = 0.01
 RINGS = ("f_ring0_mhz", "f_ring1_mhz")
@@ -37,14 +37,10 @@ def main():
     if missing:
         raise AnalysisError(f"{log} has no {', '.join(missing)}")
     rings = [printed[name] * 1e6 for name in RINGS]
-    if any(frequency <= 0 for frequency in rings):
-        raise AnalysisError(f"ring frequencies {rings} Hz are not all positive")
-    low, high = sorted(rings)
-    if low * (1 + TOLERANCE) >= high * (1 - TOLERANCE):
-        raise AnalysisError(f"rings at {low / 1e6:.6g} and {high / 1e6:.6g} MHz are too close to tell apart")
 
+    # the rings' own frequencies tell the rows apart, as the self-test counter would
     record = read_record(folder / "channel_out.txt")
-    tones = [tone_near(record, frequency, TOLERANCE) for frequency in rings]
+    tones = find_rows(record, counted=rings, counted_error=TOLERANCE)
     amplitudes = [tone.amplitude * 1e3 for tone in tones]
     for row, amplitude in enumerate(amplitudes):
         print(f"tone{row}_mv = {amplitude:.6g}")

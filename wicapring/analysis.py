@@ -1,5 +1,6 @@
-"""Tones on the column output: spectrum, peak interpolation and assignment of tones to rows."""
+"""Rows on the column output: each row's tone, and its C_sen through the pixel model."""
 
+import functools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,14 +9,26 @@ import numpy as np
 
 # 4-term Blackman-Harris: sidelobes near -92 dB, main lobe +-4 bins
 BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
-MAIN_LOBE_BINS = 4
 
-# A record must hold this many periods of the lowest frequency asked for.
-MIN_CYCLES = 20
+# Resolution rule: two parts of a record (a row's tone, another row's tone or harmonic, DC) are
+# told apart when they lie at least the window's main-lobe half-width apart, 4 bins or 4/T for a
+# record of T seconds (2 MHz in 2 us). Every row's band must clear its neighbours' bands, DC and
+# the Nyquist frequency by 4/T, so a slot plan whose closest bands are g apart needs a record of
+# 4/g or longer, and a lower row's harmonic within 4/T of a row's tone stops the analysis.
+RESOLUTION_BINS = 4
 
 # A peak counts as a tone only this far above the median of its neighbourhood.
 SIGNIFICANCE = 10.0
 NEIGHBOURHOOD_BINS = 40
+
+# golden-section steps that refine a tone's frequency from +-1 bin to about 1e-6 bin
+REFINE_STEPS = 32
+
+# relative error of a counted frequency, unless the caller gives its own
+COUNTED_ERROR = 0.01
+
+# fewest points of a model table
+TABLE_POINTS = 3
 
 
 class AnalysisError(ValueError):
@@ -26,6 +39,13 @@ class AnalysisError(ValueError):
 class Tone:
     frequency: float
     amplitude: float
+
+
+@dataclass(frozen=True)
+class Row:
+    frequency: float
+    amplitude: float
+    capacitance: float
 
 
 @dataclass(frozen=True)
@@ -43,6 +63,10 @@ class Record:
     @property
     def sample_rate(self):
         return 1.0 / self.step
+
+    @property
+    def resolution(self):
+        return RESOLUTION_BINS / self.duration
 
     @classmethod
     def from_samples(cls, times, values):
@@ -100,133 +124,276 @@ def read_record(path):
         raise AnalysisError(f"{path}: {error}") from None
 
 
+@functools.lru_cache(maxsize=4)
 def window(count):
     phase = 2 * math.pi * np.arange(count) / count
     a0, a1, a2, a3 = BLACKMAN_HARRIS
-    return a0 - a1 * np.cos(phase) + a2 * np.cos(2 * phase) - a3 * np.cos(3 * phase)
+    weights = a0 - a1 * np.cos(phase) + a2 * np.cos(2 * phase) - a3 * np.cos(3 * phase)
+    weights.flags.writeable = False
+    return weights
 
 
-def spectrum(record):
+def spectrum(record, values=None):
     """Frequencies and peak amplitudes, scaled so that a sine of amplitude A reads A at its bin."""
-    weights = window(len(record.values))
-    centred = record.values - np.mean(record.values)
-    magnitude = np.abs(np.fft.rfft(centred * weights))
-    frequencies = np.fft.rfftfreq(len(record.values), record.step)
+    values = record.values if values is None else values
+    weights = window(len(values))
+    magnitude = np.abs(np.fft.rfft((values - np.mean(values)) * weights))
+    frequencies = np.fft.rfftfreq(len(values), record.step)
     return frequencies, 2 * magnitude / np.sum(weights)
 
 
-def _check_span(record, f_low, f_high):
-    if f_high >= record.sample_rate / 2:
+def _mhz(frequency):
+    return f"{frequency / 1e6:.6g} MHz"
+
+
+# bands
+
+def _bands(record, slots, counted, counted_error):
+    """Each row's search band, checked against the resolution rule."""
+    if slots is None and counted is None:
+        raise AnalysisError("give each row's slot or its counted frequency")
+    rows = len(slots) if slots is not None else len(counted)
+    if rows < 1:
+        raise AnalysisError("no rows asked for")
+    if slots is not None:
+        for row, slot in enumerate(slots):
+            if len(slot) != 2 or not 0 < slot[0] < slot[1]:
+                raise AnalysisError(f"row {row}'s slot {slot} is not a range of positive frequencies")
+    if counted is None:
+        bands = [(float(low), float(high)) for low, high in slots]
+    else:
+        if len(counted) != rows:
+            raise AnalysisError(f"{len(counted)} counted frequencies for {rows} rows")
+        if not 0 < counted_error < 1:
+            raise AnalysisError(f"counted error {counted_error:g} must lie between 0 and 1")
+        if any(not frequency > 0 for frequency in counted):
+            raise AnalysisError(f"counted frequencies {list(counted)} Hz are not all positive")
+        bands = [(frequency * (1 - counted_error), frequency * (1 + counted_error)) for frequency in counted]
+        for row, slot in enumerate(slots or []):
+            if not slot[0] <= counted[row] <= slot[1]:
+                raise AnalysisError(
+                    f"row {row} counted at {_mhz(counted[row])} lies outside its slot "
+                    f"({_mhz(slot[0])} to {_mhz(slot[1])})")
+
+    resolution = record.resolution
+    needed = f"the record of {record.duration * 1e9:.4g} ns resolves {_mhz(resolution)}"
+    order = sorted(range(rows), key=lambda row: bands[row][0])
+    lowest, highest = bands[order[0]][0], bands[order[-1]][1]
+    if lowest < resolution:
+        raise AnalysisError(f"too short: {needed}, and row {order[0]}'s band starts at {_mhz(lowest)}")
+    if highest + resolution > record.sample_rate / 2:
         raise AnalysisError(
-            f"{f_high / 1e6:.4g} MHz is above the record's Nyquist frequency "
-            f"({record.sample_rate / 2e6:.4g} MHz)")
-    if f_low > 0 and record.duration * f_low < MIN_CYCLES:
-        raise AnalysisError(
-            f"record of {record.duration * 1e9:.4g} ns is too short for {f_low / 1e6:.4g} MHz: "
-            f"it holds {record.duration * f_low:.3g} periods, at least {MIN_CYCLES} are needed")
+            f"row {order[-1]}'s band ends at {_mhz(highest)}, within {_mhz(resolution)} of the record's "
+            f"Nyquist frequency ({_mhz(record.sample_rate / 2)})")
 
-
-def _is_peak(amplitudes, index):
-    left = amplitudes[index - 1] if index > 0 else -np.inf
-    right = amplitudes[index + 1] if index + 1 < len(amplitudes) else -np.inf
-    return amplitudes[index] >= left and amplitudes[index] >= right
-
-
-def _is_significant(amplitudes, index):
-    low = max(0, index - NEIGHBOURHOOD_BINS)
-    floor = np.median(amplitudes[low:index + NEIGHBOURHOOD_BINS + 1])
-    return amplitudes[index] > SIGNIFICANCE * floor
-
-
-def _interpolate(record, amplitudes, index):
-    """Quadratic fit to the log magnitude around a peak bin, then the windowed DFT at that frequency."""
-    bin_width = 1.0 / record.duration
-    offset = 0.0
-    if 0 < index < len(amplitudes) - 1:
-        left, middle, right = np.log(np.maximum(amplitudes[index - 1:index + 2], 1e-300))
-        curvature = left - 2 * middle + right
-        if curvature < 0:
-            offset = 0.5 * (left - right) / curvature
-    frequency = (index + offset) * bin_width
-
-    count = len(record.values)
-    weights = window(count)
-    centred = record.values - np.mean(record.values)
-    phasor = np.exp(-2j * math.pi * frequency * record.step * np.arange(count))
-    amplitude = 2 * abs(np.sum(centred * weights * phasor)) / np.sum(weights)
-    return Tone(float(frequency), float(amplitude))
-
-
-def tone_near(record, f_hz, tolerance):
-    """The strongest tone within f_hz * (1 +- tolerance); tolerance is a fraction (0.01 for 1%)."""
-    if f_hz <= 0 or tolerance <= 0:
-        raise AnalysisError(f"frequency {f_hz:g} Hz and tolerance {tolerance:g} must be positive")
-    f_low, f_high = f_hz * (1 - tolerance), f_hz * (1 + tolerance)
-    _check_span(record, f_low, f_high)
-    if f_hz * tolerance * record.duration < 1:
-        raise AnalysisError(
-            f"record of {record.duration * 1e9:.4g} ns is too short to resolve "
-            f"{tolerance:.3g} of {f_hz / 1e6:.4g} MHz: it needs {1e9 / (f_hz * tolerance):.4g} ns")
-
-    frequencies, amplitudes = spectrum(record)
-    band = np.flatnonzero((frequencies >= f_low) & (frequencies <= f_high))
-    index = int(band[np.argmax(amplitudes[band])])
-    if _is_peak(amplitudes, index) and _is_significant(amplitudes, index):
-        tone = _interpolate(record, amplitudes, index)
-        if f_low <= tone.frequency <= f_high:
-            return tone
-    raise AnalysisError(f"no tone within {tolerance:.3g} of {f_hz / 1e6:.6g} MHz")
-
-
-def find_tones(record, count, f_min, f_max):
-    """The `count` strongest tones between f_min and f_max, sorted by frequency."""
-    if count < 1 or not 0 <= f_min < f_max:
-        raise AnalysisError(f"asked for {count} tone(s) between {f_min:g} and {f_max:g} Hz")
-    _check_span(record, f_min, f_max)
-
-    frequencies, amplitudes = spectrum(record)
-    band = np.flatnonzero((frequencies >= f_min) & (frequencies <= f_max))
-    candidates = [int(index) for index in band
-                  if _is_peak(amplitudes, index) and _is_significant(amplitudes, index)]
-    candidates.sort(key=lambda index: amplitudes[index], reverse=True)
-
-    # Drop the skirts of a stronger tone, so a peak is at least one main lobe from the next
-    chosen = []
-    for index in candidates:
-        if all(abs(index - other) > MAIN_LOBE_BINS for other in chosen):
-            chosen.append(index)
-        if len(chosen) == count:
-            break
-    if len(chosen) < count:
-        raise AnalysisError(
-            f"found {len(chosen)} tone(s) between {f_min / 1e6:.4g} and {f_max / 1e6:.4g} MHz, "
-            f"{count} asked for")
-
-    tones = [_interpolate(record, amplitudes, index) for index in chosen]
-    return sorted(tones, key=lambda tone: tone.frequency)
-
-
-def assign(tones, slots):
-    """One tone for each row, taken from that row's slot (low, high) in Hz.
-
-    Rows are matched by slot and never by order, because two rows' ranges may lie in either
-    order on the frequency axis.
-    """
-    rows = [None] * len(slots)
-    for tone in tones:
-        holders = [row for row, (low, high) in enumerate(slots) if low <= tone.frequency <= high]
-        if not holders:
-            raise AnalysisError(f"tone at {tone.frequency / 1e6:.6g} MHz lies in no slot")
-        if len(holders) > 1:
-            raise AnalysisError(f"tone at {tone.frequency / 1e6:.6g} MHz lies in slots {holders}")
-        row = holders[0]
-        if rows[row] is not None:
+    for below, above in zip(order, order[1:]):
+        gap = bands[above][0] - bands[below][1]
+        if gap >= resolution:
+            continue
+        if gap > 0:
             raise AnalysisError(
-                f"slot {row} holds two tones ({rows[row].frequency / 1e6:.6g} and "
-                f"{tone.frequency / 1e6:.6g} MHz)")
-        rows[row] = tone
+                f"too short: rows {below} and {above} may lie {_mhz(gap)} apart and {needed}; "
+                f"a record of {RESOLUTION_BINS / gap * 1e9:.4g} ns or more is needed")
+        if counted is None:
+            raise AnalysisError(
+                f"rows {below} and {above} overlap ({_mhz(bands[below][0])} to {_mhz(bands[below][1])} and "
+                f"{_mhz(bands[above][0])} to {_mhz(bands[above][1])}), so their tones can cross: "
+                f"give each row's counted frequency")
+        raise AnalysisError(
+            f"rows {below} and {above} counted at {_mhz(counted[below])} and {_mhz(counted[above])} "
+            f"lie within {counted_error:g} of each other and cannot be told apart")
+    return bands, order
 
-    empty = [row for row, tone in enumerate(rows) if tone is None]
-    if empty:
-        raise AnalysisError(f"slot(s) {empty} hold no tone")
+
+# tones
+
+def _peak(record, values, low, high):
+    """The strongest significant peak bin whose frequency lies within a bin of low to high."""
+    frequencies, amplitudes = spectrum(record, values)
+    width = 1 / record.duration
+    band = np.flatnonzero((frequencies >= low - width) & (frequencies <= high + width))
+    best = None
+    for index in band:
+        if not 0 < index < len(amplitudes) - 1:
+            continue
+        if amplitudes[index] < amplitudes[index - 1] or amplitudes[index] < amplitudes[index + 1]:
+            continue
+        floor = np.median(amplitudes[max(0, index - NEIGHBOURHOOD_BINS):index + NEIGHBOURHOOD_BINS + 1])
+        if amplitudes[index] > SIGNIFICANCE * floor and (best is None or amplitudes[index] > amplitudes[best]):
+            best = index
+    if best is None:
+        return None
+
+    # quadratic fit to the log magnitude around the peak bin
+    left, middle, right = np.log(np.maximum(amplitudes[best - 1:best + 2], 1e-300))
+    curvature = left - 2 * middle + right
+    offset = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
+    return (best + offset) * width
+
+
+def _fit(record, values, frequencies):
+    """Windowed least squares of a constant and a sine at each frequency: the fitted waveform,
+    each sine's amplitude and the weighted misfit."""
+    times = record.step * np.arange(len(values))
+    columns = [np.ones_like(times)]
+    for frequency in frequencies:
+        phase = 2 * math.pi * frequency * times
+        columns += [np.cos(phase), np.sin(phase)]
+    design = np.stack(columns)
+    weighted = design * window(len(values))
+    coefficients = np.linalg.solve(weighted @ design.T, weighted @ values)
+    fitted = coefficients @ design
+    misfit = float(np.sum(weighted[0] * (values - fitted) ** 2))
+    return fitted, np.hypot(coefficients[1::2], coefficients[2::2]), misfit
+
+
+def _refine(record, values, estimate):
+    """The frequency within a bin of the estimate at which one windowed sine fits best."""
+    def misfit(frequency):
+        return _fit(record, values, [frequency])[2]
+
+    golden = (math.sqrt(5) - 1) / 2
+    low, high = estimate - 1 / record.duration, estimate + 1 / record.duration
+    left, right = high - golden * (high - low), low + golden * (high - low)
+    left_misfit, right_misfit = misfit(left), misfit(right)
+    for _ in range(REFINE_STEPS):
+        if left_misfit < right_misfit:
+            high, right, right_misfit = right, left, left_misfit
+            left = high - golden * (high - low)
+            left_misfit = misfit(left)
+        else:
+            low, left, left_misfit = left, right, right_misfit
+            right = low + golden * (high - low)
+            right_misfit = misfit(right)
+    return 0.5 * (low + high)
+
+
+def find_rows(record, slots=None, counted=None, counted_error=COUNTED_ERROR):
+    """Each row's tone, in row order.
+
+    slots: each row's (low, high) frequency range in Hz, as over 0 to 50 fF at its codes.
+    counted: each row's frequency in Hz from the self-test counter, which tells rows apart where
+    their slots overlap; each row's tone is then looked for within counted_error of it.
+
+    Rows are taken from the lowest band up. Each row's tone is the strongest peak in its band
+    after the harmonic series of every lower row (a windowed least-squares fit at exact multiples
+    of its fundamental) has been taken off the record.
+    """
+    bands, order = _bands(record, slots, counted, counted_error)
+    resolution = record.resolution
+    top = max(high for low, high in bands) + resolution
+    residual = np.asarray(record.values, dtype=float)
+    harmonics = []
+    tones = [None] * len(bands)
+
+    for row in order:
+        low, high = bands[row]
+        estimate = _peak(record, residual, low, high)
+        frequency = None if estimate is None else _refine(record, residual, estimate)
+        for other, number, harmonic in harmonics:
+            if frequency is not None and abs(harmonic - frequency) < resolution:
+                raise AnalysisError(
+                    f"harmonic {number} of row {other} ({_mhz(harmonic)}) lies within {_mhz(resolution)} "
+                    f"of row {row}'s tone at {_mhz(frequency)}, so the two cannot be told apart in this record")
+            if frequency is None and low - resolution < harmonic < high + resolution:
+                raise AnalysisError(
+                    f"harmonic {number} of row {other} ({_mhz(harmonic)}) lies in row {row}'s band, "
+                    f"{_mhz(low)} to {_mhz(high)}, and no tone of row {row} stands apart from it")
+        if frequency is None or not low <= frequency <= high:
+            raise AnalysisError(f"no tone in row {row}'s band, {_mhz(low)} to {_mhz(high)}")
+
+        series = frequency * np.arange(1, max(1, int(top // frequency)) + 1)
+        fitted, amplitudes, _ = _fit(record, residual, series)
+        residual = residual - fitted
+        harmonics += [(row, number, harmonic) for number, harmonic in enumerate(series[1:], start=2)]
+        tones[row] = Tone(float(frequency), float(amplitudes[0]))
+    return tones
+
+
+# inversion through the pixel model
+
+def _check_table(table):
+    try:
+        points = np.asarray(table, dtype=float)
+    except (TypeError, ValueError):
+        raise AnalysisError("model table is not a list of (C_sen in fF, frequency in Hz) points") from None
+    if points.ndim != 2 or points.shape[1] != 2:
+        raise AnalysisError("model table is not a list of (C_sen in fF, frequency in Hz) points")
+    if len(points) < TABLE_POINTS:
+        raise AnalysisError(f"model table holds {len(points)} point(s), at least {TABLE_POINTS} are needed")
+    if not np.all(np.isfinite(points)):
+        raise AnalysisError("model table holds a value that is not a finite number")
+    capacitances, frequencies = points.T
+    if np.any(frequencies <= 0):
+        raise AnalysisError("model table holds a frequency that is not positive")
+    if np.any(np.diff(capacitances) <= 0):
+        raise AnalysisError("model table's C_sen does not rise strictly from point to point")
+    if np.any(np.diff(frequencies) >= 0):
+        where = int(np.argmax(np.diff(frequencies) >= 0))
+        raise AnalysisError(
+            f"model table is not monotonic: f does not fall from {capacitances[where]:g} to "
+            f"{capacitances[where + 1]:g} fF")
+    return capacitances, frequencies
+
+
+def capacitance(frequency, table):
+    """C_sen in fF for a row's frequency in Hz, through its model table of (C_sen in fF, f in Hz).
+
+    C_sen is a monotone cubic (Fritsch-Carlson) in the period 1/f through the table's points.
+    A ring whose f = k / (C0 + C) has a period linear in C, which this interpolation follows
+    exactly, and a bend such as the electrode's series-resistance term is followed without
+    overshoot.
+    """
+    capacitances, frequencies = _check_table(table)
+    if not frequencies[-1] <= frequency <= frequencies[0]:
+        raise AnalysisError(
+            f"{_mhz(frequency)} lies outside the model table ({_mhz(frequencies[-1])} at "
+            f"{capacitances[-1]:g} fF to {_mhz(frequencies[0])} at {capacitances[0]:g} fF)")
+
+    # every secant is positive, so the weighted harmonic mean keeps each span monotonic
+    periods = 1 / frequencies
+    widths = np.diff(periods)
+    secants = np.diff(capacitances) / widths
+    slopes = np.empty_like(periods)
+    before, after = widths[:-1], widths[1:]
+    slopes[1:-1] = 3 * (before + after) / ((2 * after + before) / secants[:-1] + (after + 2 * before) / secants[1:])
+    slopes[0] = max(0.0, ((2 * widths[0] + widths[1]) * secants[0] - widths[0] * secants[1]) / (widths[0] + widths[1]))
+    slopes[-1] = max(0.0, ((2 * widths[-1] + widths[-2]) * secants[-1] - widths[-1] * secants[-2])
+                     / (widths[-1] + widths[-2]))
+
+    period = 1 / frequency
+    span = min(int(np.searchsorted(periods, period, side="right")) - 1, len(periods) - 2)
+    width = widths[span]
+    position = (period - periods[span]) / width
+    h00 = (1 + 2 * position) * (1 - position) ** 2
+    h10 = position * (1 - position) ** 2
+    h01 = position ** 2 * (3 - 2 * position)
+    h11 = position ** 2 * (position - 1)
+    return float(h00 * capacitances[span] + h10 * width * slopes[span]
+                 + h01 * capacitances[span + 1] + h11 * width * slopes[span + 1])
+
+
+def measure(record, tables, counted=None, counted_error=COUNTED_ERROR):
+    """Each row's tone and C_sen. A row's slot is its model table's frequency range."""
+    slots = []
+    for row, table in enumerate(tables):
+        try:
+            _, frequencies = _check_table(table)
+        except AnalysisError as error:
+            raise AnalysisError(f"row {row}: {error}") from None
+        slots.append((float(frequencies[-1]), float(frequencies[0])))
+
+    rows = []
+    for row, (tone, table) in enumerate(zip(find_rows(record, slots, counted, counted_error), tables)):
+        try:
+            rows.append(Row(tone.frequency, tone.amplitude, capacitance(tone.frequency, table)))
+        except AnalysisError as error:
+            raise AnalysisError(f"row {row}: {error}") from None
     return rows
+
+
+def change(baseline, sample):
+    """Each row's change of C_sen in fF from a baseline measurement to a later one."""
+    if len(baseline) != len(sample):
+        raise AnalysisError(f"baseline holds {len(baseline)} rows and the sample {len(sample)}")
+    return [after.capacitance - before.capacitance for before, after in zip(baseline, sample)]

@@ -17,6 +17,18 @@ COLUMN_V = 0.62
 STEP = 100e-12
 DURATION = 2e-6
 
+# A ring's current on the column: a pulse train of 22% duty, whose second harmonic is 0.77 of
+# its fundamental (finding R27 saw 12.3 mV against 15.8 mV)
+DUTY = 0.22
+HARMONICS = 4
+
+# Pixel model tables: the ring sweep's 128.5 MHz at 0 fF and 88.5 MHz at 60 fF give
+# f = k / (C0 + C) with C0 = 132.75 fF; the series-resistance term takes
+# BEND C^2 / (C_P + C) off C.
+C0_FF = 132.75
+BEND = 0.064
+C_P_FF = 21.3
+
 
 def two_tones(times, f0=RING0_MHZ * 1e6, a0=TONE0_MV * 1e-3, f1=RING1_MHZ * 1e6, a1=TONE1_MV * 1e-3):
     """Column output with both rows on: each tone with a third harmonic at a third of its amplitude."""
@@ -25,6 +37,31 @@ def two_tones(times, f0=RING0_MHZ * 1e6, a0=TONE0_MV * 1e-3, f1=RING1_MHZ * 1e6,
         values += amplitude * np.sin(2 * np.pi * frequency * times + phase)
         values += amplitude / 3 * np.sin(2 * np.pi * 3 * frequency * times + 3 * phase)
     return values
+
+
+def ring(times, frequency, amplitude, phase=0.0):
+    """One row's tone with its harmonic series, the fundamental at the given amplitude."""
+    values = np.zeros_like(times)
+    for number in range(1, HARMONICS + 1):
+        weight = np.sin(np.pi * number * DUTY) / (number * np.sin(np.pi * DUTY))
+        values += amplitude * weight * np.sin(number * (2 * np.pi * frequency * times + phase))
+    return values
+
+
+def column(times, rows):
+    """Column output for rows of (frequency, amplitude, phase)."""
+    return COLUMN_V + sum(ring(times, *row) for row in rows)
+
+
+def frequency(capacitance, f_zero, bend=0.0):
+    """Ring frequency in Hz at C_sen in fF, for a row running at f_zero with no C_sen."""
+    effective = capacitance - bend * capacitance ** 2 / (C_P_FF + capacitance)
+    return f_zero * C0_FF / (C0_FF + effective)
+
+
+def table(f_zero, bend=0.0, points=11):
+    """Model table of (C_sen in fF, frequency in Hz) from 0 to 50 fF."""
+    return [(capacitance, frequency(capacitance, f_zero, bend)) for capacitance in np.linspace(0, 50, points)]
 
 
 def write_record(path, times, values):
