@@ -229,3 +229,60 @@ schematic pixel. `doc/pixel_layout.png` shows the layout (`make layout-png`).
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason, and
 CI prints that list. The design review and the tests or runs that cover each finding are in
 `doc/design_review.rst`, and the failures met while designing are in `doc/failures.md`.
+
+## Analysis
+
+`wicapring/analysis.py` reads the TIA output that the channel deck writes with `wrdata`, finds
+each row's tone and turns its frequency into C_sen through the pixel model. The spectrum uses a
+4-term Blackman-Harris window. We take the rows from the lowest band up, and a row's tone is the
+strongest peak in its band, refined to the frequency at which one windowed sine fits the record
+best. Before the next row is looked for, the row's whole harmonic series (a windowed
+least-squares fit at exact multiples of its fundamental, up to the top of the highest band) is
+taken off the record. This matters because the ring's output is far from 50% duty, so a row's
+second harmonic is nearly as strong as its fundamental, and over 0 to 50 fF and the corners
+every row's range holds other rows' harmonics.
+
+| Function | Arguments | Returns |
+|---|---|---|
+| `read_record(path)` | a `wrdata` file of time and value | `Record` on a uniform grid |
+| `find_rows(record, slots=None, counted=None, counted_error=0.01)` | each row's slot (low, high) in Hz, or each row's counted frequency in Hz, or both | one `Tone` per row, in row order |
+| `capacitance(frequency, table)` | frequency in Hz, the row's model table of (C_sen in fF, f in Hz) | C_sen in fF |
+| `measure(record, tables, counted=None, counted_error=0.01)` | one model table per row, its frequency range used as the row's slot | one `Row` per row |
+| `change(baseline, sample)` | two lists of `Row` | change of C_sen in fF per row, positive when C_sen rose |
+
+A `Tone` holds `frequency` (Hz) and `amplitude` (V, the fundamental's peak), and a `Row` adds
+`capacitance` (fF). Every failure raises `AnalysisError` with a plain message, so a run is
+either answered or stopped, never given a zero.
+
+The resolution rule is that two parts of a record are told apart when they lie at least the
+window's main-lobe half-width apart, 4 bins or 4/T for a record of T (2 MHz in 2 us). So:
+
+- Neighbouring bands, DC and the Nyquist frequency must be 4/T apart. A slot plan whose closest
+  bands are g apart needs a record of 4/g or longer, and a shorter one stops with "too short"
+  and the length that is needed. A 2 us record is long enough to look for a row within 1% of
+  48 MHz.
+- A lower row's harmonic within 4/T of a row's tone stops the analysis, because the two can't
+  be told apart. For example, row 0 at 75.75 MHz puts its second harmonic at 151.5 MHz. Row 1 at
+  147.3 MHz is found after that harmonic is removed, but at 152.0 MHz it stops the analysis.
+  No slot plan avoids this over the whole range, so a stopped record is repeated at other codes
+  or made longer.
+- Rows whose slots overlap can cross, and their tones would then go to the wrong rows. The
+  analysis stops there unless each row's counted frequency is given (the self-test counter's
+  figure, or the frequency found in a record with every other row disabled). With counts, each
+  row's band is its count within `counted_error`, and a count outside the row's own slot is an
+  error.
+
+A model table runs from 0 to 50 fF at the row's codes and corner, with C_sen strictly rising,
+f strictly falling, at least three points, and every value finite. We interpolate C_sen as a
+monotone cubic (Fritsch-Carlson) in the period 1/f, which is exact for f = k / (C0 + C) and
+follows the electrode's series-resistance bend without overshoot (within 0.005 fF on an 11-point
+table in the tests). A frequency outside the table is an error. A user measures cells as a change
+against a bare baseline, and `change` gives that figure. Only the part of the model's error that
+moves between the two states enters it, while `capacitance` carries the model's whole error.
+
+The tests (`tests/test_analysis.py`, with signals and tables from `tests/cases/make_cases.py`)
+cover rows in both orders with unequal amplitudes, a strong second harmonic near and on the
+higher row, crossed rows with and without counts, the resolution rule, the inversion on ideal
+and bent tables, and recovery of a 2.5 fF and a -1.0 fF change within 0.1 fF on a synthetic
+record. The channel's post script takes each ring's measured frequency as its count and prints
+the fundamental of each row at the output (`tone0_mv`, `tone1_mv`, `tone_min_mv`).
