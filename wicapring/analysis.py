@@ -169,7 +169,7 @@ def _bands(record, slots, counted, counted_error):
         if any(not frequency > 0 for frequency in counted):
             raise AnalysisError(f"counted frequencies {list(counted)} Hz are not all positive")
         bands = [(frequency * (1 - counted_error), frequency * (1 + counted_error)) for frequency in counted]
-        for row, slot in enumerate(slots or []):
+        for row, slot in enumerate([] if slots is None else slots):
             if not slot[0] <= counted[row] <= slot[1]:
                 raise AnalysisError(
                     f"row {row} counted at {_mhz(counted[row])} lies outside its slot "

@@ -22,9 +22,10 @@ DURATION = 2e-6
 DUTY = 0.22
 HARMONICS = 4
 
-# Pixel model tables: the ring sweep's 128.5 MHz at 0 fF and 88.5 MHz at 60 fF give
-# f = k / (C0 + C) with C0 = 132.75 fF; the series-resistance term takes
-# BEND C^2 / (C_P + C) off C.
+# Pixel model tables. The ring sweep's 128.5 MHz at 0 fF and 88.5 MHz at 60 fF give
+# f = k / (C0 + C) with C0 = 132.75 fF. The series-resistance term takes BEND C^2 / (C_P + C)
+# off C, with BEND = 2 R_s I_D / V_DD for the bench's 7.7 kOhm of saline, 5 uA and 1.2 V, and
+# C_P the electrode's 21.3 fF of extracted wiring.
 C0_FF = 132.75
 BEND = 0.064
 C_P_FF = 21.3
