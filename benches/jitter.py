@@ -48,13 +48,16 @@ EVENTS = (("x5", "rise"), ("x1", "fall"), ("detect", "rise"), ("reset", "fall"),
           ("reset", "rise"), ("electrode", "fall"), ("x3", "rise"), ("x4", "fall"))
 NODES = ("x1", "detect", "reset", "electrode", "x3", "x4", "x5")
 
-# Devices that carry each starved edge, by their names in the ring's schematic. Every node rises on
-# its own starving PMOS at I_D. The four starved falls run through the trip NMOS, whose gate is the
-# node before, and the starving NMOS. The detector's fall and the reset edges run on unstarved
-# devices in a fraction of a slow edge's time, so their noise is left out.
+# Devices that carry each slow edge, by their names in the ring's schematic. Every node rises on
+# its own starving PMOS at I_D. The falls of x1, x3, x4, x5 and detect run through the trip NMOS,
+# whose gate is the node before and still rising, and the starving NMOS where there is one.
 CHARGING = {"x1": "XP1S", "detect": "XP2D", "electrode": "XP2S", "x3": "XP3S", "x4": "XP4S", "x5": "XP5S"}
-DISCHARGING = {"x1": ("XN1", "XN1E", "XN1S"), "x3": ("XN3", "XN3S"), "x4": ("XN4", "XN4S"),
+DISCHARGING = {"x1": ("XN1", "XN1E", "XN1S"), "detect": ("XN2D",), "x3": ("XN3", "XN3S"), "x4": ("XN4", "XN4S"),
                "x5": ("XN5", "XN5S")}
+# The reset inverter follows detect, which keeps charging at I_D until the electrode is let go, so
+# the reset's fall counts as part of detect's rise. The reset's rise and the electrode's reset run
+# on unstarved devices in a fraction of a slow edge's time, and their noise is left out.
+FOLLOWERS = {("detect", "rise"): (("reset", "fall"),)}
 
 
 class Windows:
@@ -73,6 +76,10 @@ class Windows:
 
     def length(self, node, direction):
         return self.lengths[self.index(node, direction)]
+
+    def counted(self, node, direction):
+        """The window over which an edge's noise counts: its own and those of the events that follow it."""
+        return self.length(node, direction) + sum(self.length(*event) for event in FOLLOWERS.get((node, direction), ()))
 
     def level(self, node, direction, of=None):
         """Mean voltage of a node (the event's own by default) over the event's window."""
@@ -339,12 +346,12 @@ def period_gains(windows, currents):
     its holding source, so its gain has the PMOS's sign."""
     weights = {}
     for node in CHARGING:
-        rise = windows.length(node, "rise") / currents[node]
-        fall = windows.length(node, "fall") / currents[f"{node}_fall"] if node in DISCHARGING else 0.0
+        rise = windows.counted(node, "rise") / currents[node]
+        fall = windows.counted(node, "fall") / currents[f"{node}_fall"] if node in DISCHARGING else 0.0
         weights[f"vcharge_{node}"] = (rise - fall) / PICO
         if node in DISCHARGING:
             weights[f"vdischarge_{node}"] = -fall / PICO
-    weights["vplate"] = windows.length("electrode", "rise") / currents["electrode"] / PICO
+    weights["vplate"] = windows.counted("electrode", "rise") / currents["electrode"] / PICO
     return weights
 
 
@@ -369,10 +376,10 @@ def period_jitter(windows, currents, unit, weighted, devices, record_periods=REC
     variance = 0.0
     for node in CHARGING:
         rising, falling = own_spectra(node, unit, devices)
-        length = windows.length(node, "rise")
+        length = windows.counted(node, "rise")
         variance += (length / currents[node]) ** 2 * weighted_integral(unit["frequency"], rising, length, record)
         if node in DISCHARGING:
-            length = windows.length(node, "fall")
+            length = windows.counted(node, "fall")
             variance += ((length / currents[f"{node}_fall"]) ** 2
                          * weighted_integral(unit["frequency"], falling, length, record))
 

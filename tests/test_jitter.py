@@ -16,20 +16,25 @@ FREQUENCY = numpy.logspace(2, 11, 181)
 RECORD = 1e-4
 
 
+def close(value, rel=0.01):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any jitter in seconds."""
+    return pytest.approx(value, rel=rel, abs=0)
+
+
 # spectra with known answers
 
 @pytest.mark.parametrize("window", [0.4e-9, 2.7e-9])
 def test_white_noise_gives_s_over_2w(window):
     density = 3e-24
     found = jitter.weighted_integral(FREQUENCY, numpy.full_like(FREQUENCY, density), window, RECORD)
-    assert found == pytest.approx(density / (2 * window), rel=0.01)
+    assert found == close(density / (2 * window))
 
 
 def test_white_noise_edge_variance_is_s_t_over_2_i_squared():
     density, length, current = 2.2e-24, 0.7e-9, 9.7e-6
     variance = (length / current) ** 2 * jitter.weighted_integral(FREQUENCY, numpy.full_like(FREQUENCY, density),
                                                                   length, RECORD)
-    assert variance == pytest.approx(density * length / (2 * current ** 2), rel=0.01)
+    assert variance == close(density * length / (2 * current ** 2))
 
 
 def test_flicker_noise_grows_with_the_record():
@@ -37,7 +42,7 @@ def test_flicker_noise_grows_with_the_record():
     corner, window = 7.8e-19, 0.7e-9
     for record in (1e-5, 1e-4):
         found = jitter.weighted_integral(FREQUENCY, corner / FREQUENCY, window, record)
-        assert found == pytest.approx(corner * math.log(record / window), rel=0.02)
+        assert found == close(corner * math.log(record / window), rel=0.02)
 
 
 @pytest.mark.parametrize("frequency, spectrum, window, record", [
@@ -163,7 +168,8 @@ def test_period_gains_sign_rise_against_fall():
     rise, fall = windows.length("x3", "rise") / 10e-6, windows.length("x3", "fall") / 40e-6
     assert gains["vcharge_x3"] == pytest.approx((rise - fall) * 1e12)
     assert gains["vdischarge_x3"] == pytest.approx(-fall * 1e12)
-    assert gains["vcharge_detect"] == pytest.approx(windows.length("detect", "rise") / 10e-6 * 1e12)
+    detect = windows.length("detect", "rise") + windows.length("reset", "fall")
+    assert gains["vcharge_detect"] == pytest.approx((detect / 10e-6 - windows.length("detect", "fall") / 40e-6) * 1e12)
     assert gains["vplate"] == gains["vcharge_electrode"]
 
 
@@ -188,12 +194,14 @@ def test_period_jitter_from_white_spectra():
         if node in jitter.DISCHARGING:
             stack = len(jitter.DISCHARGING[node])
             expected += (2e-24 + stack * 1e-24) * windows.length(node, "fall") / (2 * 30e-6 ** 2)
+    # detect keeps charging while the reset inverter falls
+    expected += 2e-24 * windows.length("reset", "fall") / (2 * 10e-6 ** 2)
 
     # the weighted run: own noise of 1e-3 ps/sqrt(Hz) in total and a common part of 2e-3
     weighted = spectra(names, {"onoise_spectrum": math.sqrt(1e-6 + 4e-6), names[1]: 1e-3})
     uncorrelated, correlated = jitter.period_jitter(windows, currents, unit, weighted, devices)
-    assert uncorrelated == pytest.approx(math.sqrt(expected), rel=0.01)
-    assert correlated == pytest.approx(math.sqrt(4e-6 / (2 * windows.period)) * 1e-12, rel=0.01)
+    assert uncorrelated == close(math.sqrt(expected))
+    assert correlated == close(math.sqrt(4e-6 / (2 * windows.period)) * 1e-12)
 
 
 def test_no_common_noise_gives_no_correlated_jitter():
@@ -209,8 +217,7 @@ def test_bank_part_from_a_white_spectrum_and_a_silent_bank_fails():
     windows = known_windows()
     names = jitter.bank_vectors()
     weighted = spectra(names, {names[0]: 3e-3, names[-1]: 4e-3})
-    assert jitter.bank_jitter(windows, weighted) == pytest.approx(
-        math.sqrt(25e-6 / (2 * windows.period)) * 1e-12, rel=0.01)
+    assert jitter.bank_jitter(windows, weighted) == close(math.sqrt(25e-6 / (2 * windows.period)) * 1e-12)
     with pytest.raises(SimulationError, match="no noise"):
         jitter.bank_jitter(windows, spectra(names, {}))
 
