@@ -64,7 +64,7 @@ ramp.
 | bias_loop_pm, worst of 32 mix codes | >= 55 deg | schematic | 73.5 | 77.0 | 68.8 | met |
 | startup, settle from a 1 us ramp | <= 2 us | pixel extracted | 1.01 | 1.01 | 1.00 | met |
 | model_error, counter, flow rows | | | | | | not built |
-| jitter (stretch) | <= 5 ps | | | | | not built |
+| jitter (stretch), period jitter at 100 MHz, 25 fF, estimated from .noise | <= 5 ps | pixel extracted, noise on schematic devices | 12.57 | 12.40 | 12.98 | missed (stretch) |
 
 The drift row's nine points are 1.04, 0.61 and 0.77% at tt (1.08, 1.20 and 1.32 V), 1.67, 1.24
 and 0.87% at ss_cold, and 0.94, 1.35 and 1.67% at ff_hot, with the mix code at `MIX_NOM` = 6 and
@@ -173,6 +173,54 @@ pixel trimmed to code 34 at tt, 45 at ss_cold and 24 at ff_hot, where one LSB is
 for a frequency (slope), vref is then scaled within 0.18 to 0.22 V until the frequency is within
 0.3%. Trim steps run at reltol = 1e-3 because they only choose a code, and every judged figure
 comes from a run at reltol = 1e-4.
+
+## Period jitter
+
+The jitter row is an estimate from `.noise`, because ngspice has no periodic noise analysis and
+its devices make no noise in a transient. `benches/jitter.py` trims a pixel at 25 fF to 100 MHz
+(the ratio code by proportion, then vref), runs one transient of the extracted pixel on its row,
+and cuts each period into the ring's fourteen events. An event is a node leaving its rest level by
+5% of its swing, and each window runs from one event to the next, so the windows fill the period.
+Six windows are slow rises, each node charged by its own starving PMOS at I_D. Five are falls
+through a trip NMOS whose gate is still rising (x1, x3, x4 and x5 with their starving NMOS, and
+detect through the detector NMOS). The reset inverter follows detect while detect still charges at
+I_D, so the reset's fall counts as part of detect's rise. The reset's rise and the electrode's
+reset run on unstarved devices and are left out (0.28 to 0.34 ns of the period).
+
+A charge error q on a node moves the next event by q/I, where I is the node's current as its
+window ends (I_D on a rise, and on a fall the final slew against the rise's). For white current
+noise S over a window t this adds S t / (2 I^2), and in general each edge's own spectrum is
+weighed by t^2 sinc^2(pi f t). The row current's noise is common to every edge, so it moves the
+whole period. We take it from one `.noise` of the probe currents summed with the weights t/I,
+averaged over the period (sinc^2(pi f T)). Both parts leave out the mean of a record of 10,000
+periods (1 - sinc^2(pi f T_rec)), so flicker noise counts from about 10 kHz up, and the two parts
+add in quadrature.
+
+The noise runs hold copies of the ring's starving PMOS, trip NMOS and starving NMOS, taken from
+`spice/ring.spice`, at the levels that their edges pass through in the transient, on the vp and
+vn lines of the schematic bias network. The pixel stays out of these runs, so the lines carry the
+ring's own six PMOS and four NMOS gates. The electrode's rise also takes the saline's noise through
+C_sen. The bench stops if the bank's rsil and rhigh make no noise in `.noise`.
+
+| Corner | I_D | Rise windows | Fall windows | Uncorrelated | Correlated | Bank's part | Period jitter |
+|---|---|---|---|---|---|---|---|
+| tt | 9.71 uA | 6.46 ns | 3.24 ns | 10.75 ps | 6.51 ps | 1.11 ps | 12.57 ps |
+| ss_cold | 10.20 uA | 6.93 ns | 2.73 ns | 10.07 ps | 7.24 ps | 1.25 ps | 12.40 ps |
+| ff_hot | 9.56 uA | 5.91 ns | 3.81 ns | 11.88 ps | 5.23 ps | 0.90 ps | 12.98 ps |
+
+These figures come from `signoff sim signoff/wicapring.toml jitter --corner CORNER` (codes 45, 61
+and 34, vref 201.3 to 201.7 mV, 99.91 to 100.07 MHz), not yet from a CI run. Each corner took
+about two CPU-minutes.
+
+The estimate misses the 5 ps stretch row by about 2.5 times at every corner. At about 10 uA each
+slow rise alone adds 2.8 to 5.9 ps, the electrode's the most because its window is the longest
+(2.2 to 2.9 ns). The fall of x3 adds 4.1 to 5.4 ps, because its trip NMOS hangs on the slowly
+rising electrode and the fall runs on about I_D for 1.0 to 1.5 ns. With gm/I_D fixed, the white
+part of an edge goes as 1/sqrt(I_D) at a given frequency, so 5 ps would take about six times the
+row current and node capacitance, which was not tried. A breakdown of the tt noise run by device puts about half of the correlated part in
+the row diodes and the copy between them, a third in the master and its ratio outputs, an eighth
+in the OTA and 3% in the bank's resistors. Noise that a node takes after its window ends also
+moves later events a little and is not counted.
 
 ## Recorded runs
 
