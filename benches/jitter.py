@@ -263,8 +263,8 @@ def probes(windows, devices):
     The copies load vp and vn as the ring's own six PMOS and four NMOS do, so the pixel stays out."""
     lines = []
     for node, instance in CHARGING.items():
-        lines.append(copy_device(devices[instance], f"xcharge_{node}", {"vp": "vp0", "vdd": "vdd", node: f"charge_{node}"},
-                                 f"charge_{node}"))
+        nets = {"vp": "vp0", "vdd": "vdd", node: f"charge_{node}"}
+        lines.append(copy_device(devices[instance], f"xcharge_{node}", nets, f"charge_{node}"))
         lines.append(f"vcharge_{node} charge_{node} 0 dc {windows.level(node, 'rise'):.6g}")
     for node, instances in DISCHARGING.items():
         trigger = EVENTS[windows.index(node, "fall") - 1][0]
@@ -372,7 +372,7 @@ def period_jitter(windows, currents, unit, weighted, devices, record_periods=REC
     window. What the weighted output holds beyond the probes' own noise comes from the row, common to
     every edge, and counts over the whole period."""
     record = record_periods * windows.period
-    unit = {name: values ** 2 for name, values in unit.items() if name != "frequency"} | {"frequency": unit["frequency"]}
+    unit = {name: values if name == "frequency" else values ** 2 for name, values in unit.items()}
     variance = 0.0
     for node in CHARGING:
         rising, falling = own_spectra(node, unit, devices)

@@ -256,8 +256,9 @@ def test_missing_table_fails(tmp_path):
 # decks
 
 def test_ring_nodes_flat_in_the_extraction_and_nested_in_the_schematic():
-    extracted = ".subckt pixel en sel vp vn electrode col tap ibias vdd vss\nX31 xring_x1 xring_x5 xring_e1 vss sg13_lv_nmos\n"
-    schematic = ".subckt pixel en sel vp vn electrode col tap ibias vdd vss\nXring en sel vp vn electrode ring_out tap vdd vss ring\n"
+    header = ".subckt pixel en sel vp vn electrode col tap ibias vdd vss\n"
+    extracted = header + "X31 xring_x1 xring_x5 xring_e1 vss sg13_lv_nmos\n"
+    schematic = header + "Xring en sel vp vn electrode ring_out tap vdd vss ring\n"
     assert jitter.ring_nodes(extracted)["x1"] == "xpixel0.xring_x1"
     assert jitter.ring_nodes(schematic)["x1"] == "xpixel0.xring.x1"
     assert jitter.ring_nodes(schematic)["electrode"] == "electrode0"
