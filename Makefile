@@ -1,27 +1,45 @@
 # wicapring: tables, benches, recorded runs and the whole check
 
-PYTHON ?= python3
+# Every target runs in the project's own Python environment, pinned, which it builds first.
+VENV := build/venv
+PACKAGES := numpy==2.4.6 pytest==8.3.5 gdstk==1.0.2
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/wicapring.toml
 EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all tables test bench gds layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset clean
+.PHONY: all venv tables model test bench gds layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset clean
 
 all: tables test check
 
-tables:
+venv: $(VENV)/.packages
+
+$(VENV)/.packages:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+tables: venv
 	$(PYTHON) tools/tables.py --out build/tables
 
-test:
+# the pixel's Verilog-A model, compiled for ngspice
+model: venv build/model/wicapring_pixel.osdi
+
+build/model/wicapring_pixel.osdi: model/wicapring_pixel.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, while designing: make bench BENCH=tia CORNER=ss_cold
-bench:
+bench: gds model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the pixel's layout, drawn from its schematic into build/gds/pixel.gds
-gds:
+gds: venv
 	$(PYTHON) layout/pixel.py
 
 # the layout's picture in the README, doc/pixel_layout.png
@@ -43,7 +61,7 @@ plate-pair: gds
 # SIGNOFF PASS is signed off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: gds
+check: gds model
 	mkdir -p build/check
 	for config in $(CONFIGS); do \
 	  { signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1; \

@@ -27,7 +27,6 @@ module wicapring_pixel(csen, vdd, freq);
     parameter real vth = 0.25;
     parameter real vth_tc = 0;
     parameter real vov = 0.45 from (0:inf);
-    parameter real vov_exponent = 0;
 
     // capacitances seen by the row current, from the same transients
     parameter real c0 = 105e-15 from (0:inf);
@@ -48,7 +47,7 @@ module wicapring_pixel(csen, vdd, freq);
         i_d = vref / r_bank * code / master_units;
 
         // trip of the next stage's NMOS
-        v_trip = vth + vth_tc * dt + vov * sqrt(i_d / 10e-6) * pow($temperature / 300.15, vov_exponent);
+        v_trip = vth + vth_tc * dt + vov * sqrt(i_d / 10e-6);
 
         // The electrode's node crosses early because C_sen charges through rs and lags the node.
         c_sen = max(V(csen), 0) * 1e-15;

@@ -40,7 +40,6 @@ class Parameters:
     vth: float = 0.25
     vth_tc: float = 0.0
     vov: float = 0.45
-    vov_exponent: float = 0.0
     c0: float = 105e-15
     cp: float = 20e-15
     cfall: float = 40e-15
@@ -61,10 +60,8 @@ def row_current(parameters, code, vref, temp):
 
 def ring_frequency(parameters, current, csen_ff, vdd, temp):
     """The ring's frequency in Hz on a row current, as the Verilog-A computes it."""
-    kelvin = temp + KELVIN
-    delta = kelvin - REFERENCE_K
-    trip = (parameters.vth + parameters.vth_tc * delta
-            + parameters.vov * numpy.sqrt(current / CURRENT_UNIT) * (kelvin / REFERENCE_K) ** parameters.vov_exponent)
+    delta = temp + KELVIN - REFERENCE_K
+    trip = parameters.vth + parameters.vth_tc * delta + parameters.vov * numpy.sqrt(current / CURRENT_UNIT)
     sensed = numpy.maximum(csen_ff, 0) * 1e-15
     effective = parameters.c0 + sensed - parameters.lag * SALINE_OHM * (current / trip) * sensed ** 2 / (parameters.cp + sensed)
     period = trip * effective / current + (vdd - trip) * parameters.cfall / (FALL_RATIO * current)
@@ -72,8 +69,7 @@ def ring_frequency(parameters, current, csen_ff, vdd, temp):
 
 
 # Ring parameters that the fit moves, with their scale (the fit works in these units)
-FITTED = {"vth": 1.0, "vth_tc": 1e-3, "vov": 1.0, "vov_exponent": 1.0, "c0": 1e-15, "cp": 1e-15, "cfall": 1e-15,
-          "lag": 1.0}
+FITTED = {"vth": 1.0, "vth_tc": 1e-3, "vov": 1.0, "c0": 1e-15, "cp": 1e-15, "cfall": 1e-15, "lag": 1.0}
 START = Parameters(vth=0.25, vov=0.45, c0=105e-15, cp=20e-15, cfall=40e-15, lag=2.2)
 
 
@@ -88,7 +84,7 @@ def fit_ring(points, start=START, iterations=400):
         raise ModelError(f"a ring fit needs at least 6 runs of 5 finite figures, got {data.shape}")
     current, csen, vdd, temp, frequency = data.T
     names = [name for name in FITTED
-             if not (name in ("vth_tc", "vov_exponent") and numpy.ptp(temp) < 1)
+             if not (name == "vth_tc" and numpy.ptp(temp) < 1)
              and not (name == "cfall" and numpy.ptp(vdd) < 0.01)]
 
     def relative(values):
@@ -164,7 +160,7 @@ def run_compiled(parameters, rows, temp, folder=None, osdi=None):
     rows: (code, vref, vdd, capacitances in fF) for each row; returns one list a row."""
     osdi = compiled(osdi or COMPILED)
     lines = ["* wicapring pixel model"]
-    control = [".control", "set numdgt=10", "pre_osdi " + str(osdi.resolve()), f"option temp={temp:.6g}", "op"]
+    control = [".control", "set numdgt=12", "pre_osdi " + str(osdi.resolve()), f"option temp={temp:.6g}", "op"]
     for index, (code, vref, vdd, capacitances) in enumerate(rows):
         lines.append(f"vdd{index} vdd{index} 0 {vdd:.10g}")
         lines.append(parameters.card(f"row{index}", code, vref))
@@ -173,7 +169,7 @@ def run_compiled(parameters, rows, temp, folder=None, osdi=None):
             lines.append(f"n{index}_{point} c{index}_{point} vdd{index} f{index}_{point} row{index}")
             lines.append(f"rl{index}_{point} f{index}_{point} 0 1meg")
             control.append(f"let model_{index}_{point} = v(f{index}_{point})")
-            control.append(f'echo "model_{index}_{point} = $&model_{index}_{point}"')
+            control.append(f"print model_{index}_{point}")
     text = "\n".join(lines + control + [".endc", ".end"]) + "\n"
     with tempfile.TemporaryDirectory(dir=folder) as work:
         deck = Path(work) / "model.sp"
