@@ -172,3 +172,11 @@ drift-mismatch:
 
 clean:
 	rm -rf build spec
+
+# the edge counter: its testbench and reset test in Icarus, and its flow through ORFS into build/flow
+.PHONY: counter flow
+counter:
+	$(PYTHON) benches/counter.py
+
+flow:
+	flow/run.sh build/flow
