@@ -4,6 +4,7 @@
 module counter_bench;
 
     localparam int PRESCALE = 4;
+    // one count of quantisation and one for where the synchronisers take the gate at either end
     localparam real TOLERANCE = 2.0;
 
     logic clk = 1'b0;
@@ -30,6 +31,7 @@ module counter_bench;
     end
 
     always begin
+        wait (clock_ns > 0);
         #(clock_ns / 2) clk = ~clk;
     end
 
