@@ -191,10 +191,34 @@ drift-mismatch:
 clean:
 	rm -rf build spec
 
-# the edge counter: its testbench and reset test in Icarus, and its flow through ORFS into build/flow
-.PHONY: counter flow
-counter:
-	$(PYTHON) benches/counter.py
+# the edge counter: its testbench and reset test in Icarus around the model, and its flow through
+# ORFS into build/flow
+.PHONY: counter flow selftest-corners model-fault
+counter: model
+	signoff sim $(CONFIG) counter --corner tt
 
 flow:
 	flow/run.sh build/flow
+
+# the self-test on the extracted pixel at the three corners; CI runs it at tt
+selftest-corners: gds model
+	rm -f runs/selftest.txt
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) selftest --corner $$corner --out build/signoff/selftest.$$corner > /dev/null & \
+	done; wait
+	set -e; for corner in tt ss_cold ff_hot; do \
+	  { echo "# signoff sim $(CONFIG) selftest --corner $$corner, pixel extracted"; \
+	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/selftest.$$corner/spec/selftest/$$corner/command.log; \
+	  } >> runs/selftest.txt; \
+	done
+
+# every planted fault once, with the model fault's figures at each corner in runs/model_fault.txt
+model-fault: gds model
+	-signoff run $(CONFIG) --only faults > build/faults.log 2>&1
+	grep -q "faults" build/faults.log
+	{ echo "# signoff run $(CONFIG) --only faults, fault copy_width, pixel extracted"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    grep -E '^(code|error_pct(_c[0-9]+)?) = ' build/signoff/wicapring/faults/copy_width/run/spec/model/$$corner/command.log \
+	      | sed "s/^/$$corner /"; \
+	  done; } > runs/model_fault.txt
+

@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 """Runs edge_counter's testbench and reset test in Icarus and prints their figures."""
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from wicapring.bench import VREF_NOMINAL, Environment, SimulationError  # noqa: E402
+from wicapring.calibration import Calibration, print_parameters  # noqa: E402
+from wicapring.model import ModelError, run_compiled  # noqa: E402
+
 SOURCES = ("rtl/synchroniser.sv", "rtl/edge_counter.sv", "benches/counter_tb.sv")
 
 # The chip's bench clock. At 20 MHz the default window of 1000 cycles (50 us) gives about 56 counts
@@ -17,9 +21,10 @@ SOURCES = ("rtl/synchroniser.sv", "rtl/edge_counter.sv", "benches/counter_tb.sv"
 CLOCK_HZ = 20e6
 SLOWEST_RING_HZ = CLOCK_HZ / 10
 
-# Extracted pixel at tt, 25 fF, until the ring's own model serves these rates
-RATIO_1_HZ = 4.49e6
-RATIO_127_HZ = 203.8e6
+# The ring's rates at codes 1 and 127 come from the pixel model at 25 fF, its parameters from
+# the block runs at the typical corner.
+RING_FF = 25.0
+WORKERS = 6
 # Ring-clock constraint of the flow, 20% above the highest ring rate (304.5 MHz at ff, 1.32 V, -20 C)
 RING_CLOCK_CONSTRAINT_HZ = 365e6
 
@@ -28,22 +33,32 @@ class BenchError(RuntimeError):
     """Icarus did not run, or its output misses a case or a figure."""
 
 
-def ring_cases():
+def ring_cases(ratio_1_hz, ratio_127_hz):
     """Cases in the order that the bench runs them: name, kind, ring frequency in Hz, phase in ns."""
     return [
-        ("power_up", "power_up", RATIO_127_HZ, 0.0),
+        ("power_up", "power_up", ratio_127_hz, 0.0),
         ("enable_low", "stopped", 0.0, 0.0),
-        ("ratio_1", "count", RATIO_1_HZ, 0.0),
-        ("ratio_127", "count", RATIO_127_HZ, 0.0),
+        ("ratio_1", "count", ratio_1_hz, 0.0),
+        ("ratio_127", "count", ratio_127_hz, 0.0),
         ("ring_clock_constraint", "count", RING_CLOCK_CONSTRAINT_HZ, 0.0),
-        ("good_row", "count", RATIO_127_HZ, 0.0),
+        ("good_row", "count", ratio_127_hz, 0.0),
         ("dead_row", "stopped", 0.0, 0.0),
-        ("odd_phase", "count", RATIO_127_HZ, 0.613 / RATIO_127_HZ * 1e9),
-        ("stalled_row", "stalls", RATIO_127_HZ, 0.0),
-        ("after_stall", "count", RATIO_1_HZ, 0.0),
+        ("odd_phase", "count", ratio_127_hz, 0.613 / ratio_127_hz * 1e9),
+        ("stalled_row", "stalls", ratio_127_hz, 0.0),
+        ("after_stall", "count", ratio_1_hz, 0.0),
         ("slowest_ring", "slowest", SLOWEST_RING_HZ, 0.0),
-        ("reset_mid_window", "reset", RATIO_127_HZ, 0.0),
+        ("reset_mid_window", "reset", ratio_127_hz, 0.0),
     ]
+
+
+def model_rates(env):
+    """The ring's frequency at codes 1 and 127 from the pixel model, calibrated at this corner."""
+    calibration = Calibration(env.vdd, env.temp)
+    parameters, fit_error = calibration.parameters(env.simulate_together(calibration.runs, WORKERS))
+    print_parameters(parameters, fit_error)
+    rows = [(code, VREF_NOMINAL, env.vdd, [RING_FF]) for code in (1, 127)]
+    (ratio_1,), (ratio_127,) = run_compiled(parameters, rows, env.temp, folder=env.folder)
+    return ratio_1, ratio_127
 
 
 def case_file(cases):
@@ -84,12 +99,15 @@ def run(folder, cases):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "counter"))
-    cases = ring_cases()
     try:
-        output = run(folder, cases)
+        env = Environment()
+        rates = model_rates(env)
+        print(f"ratio_1_mhz = {rates[0] / 1e6:.4f}")
+        print(f"ratio_127_mhz = {rates[1] / 1e6:.4f}")
+        cases = ring_cases(*rates)
+        output = run(env.folder, cases)
         found = figures(output, cases)
-    except (BenchError, OSError) as error:
+    except (BenchError, SimulationError, ModelError, OSError) as error:
         print(f"counter bench: {error}", file=sys.stderr)
         return 1
     for line in output.splitlines():

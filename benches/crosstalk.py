@@ -5,9 +5,13 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wicapring.bench import (SETTLE, Environment, SimulationError, column, electrodes, frequency_measure,  # noqa: E402
                              ratio_for, row, supply)
+from wicapring.windows import (WindowError, read_waveform, rising_edges, slowest_beat, window_frequencies,  # noqa: E402
+                               worst_shift)
 
 VICTIM_MHZ = 90.0
 NEIGHBOUR_MHZ = 110.0
@@ -22,7 +26,12 @@ SLOWEST = 0.6
 CORNER_CODES = {"tt": (40, 52), "ss_cold": (53, 69), "ff_hot": (30, 40)}
 KNOWN = 0.75
 CYCLES = 100
-RECORD = 1.08 * CYCLES / (VICTIM_MHZ * 1e6)
+# Two rings a few MHz apart beat, and a 100-cycle mean moves with where it falls against the beat,
+# so each case's record runs 60 cycles past its first window and the bench takes the worst
+# window against the reference's windows. 60 cycles is the slowest beat that a review run found
+# to move the mean (p f_n - (p+1) f_v near p = 22), and the beat that each case shows is printed.
+EXTRA_CYCLES = 60
+RECORD = 1.08 * (CYCLES + EXTRA_CYCLES) / (VICTIM_MHZ * 1e6)
 
 # Each case is its own transient from the operating point, the neighbour's capacitance fixed
 # throughout; every shift is the victim's against the reference case, which holds the neighbour
@@ -32,8 +41,9 @@ CASES = {"reference": 25, "up": 50, "down": 0, "near": 50, "alone": 25}
 ROW_CASES = ("up", "down")
 
 
-def deck(codes, neighbour_ff, periods, record, coarse=False, neighbour_on=True):
-    """Both rows on one column, the neighbour's capacitance held; one measure window after the settle."""
+def deck(codes, neighbour_ff, periods, record, coarse=False, neighbour_on=True, waveform=None):
+    """Both rows on one column, the neighbour's capacitance held; one measure window after the
+    settle, and on request the victim's waveform for the sliding windows."""
     stop = SETTLE + record
     lines = supply() + row(0, codes[0]) + row(1, codes[1], enable=int(neighbour_on), select=1) + column()
     lines += electrodes(["electrode0", "electrode1"], [25e-15, neighbour_ff * 1e-15])
@@ -43,7 +53,11 @@ def deck(codes, neighbour_ff, periods, record, coarse=False, neighbour_on=True):
     names = ["victim"] + ["neighbour"] * neighbour_on
     for pixel, name in enumerate(names):
         lines += frequency_measure(name, f"xpixel{pixel}.ring_out", SETTLE, periods)
-    return "\n".join(lines + [".endc"]), [f"{name}_mhz" for name in names]
+    figures = [f"{name}_mhz" for name in names]
+    if waveform:
+        lines += ['echo "half_v = $&half"', f"wrdata {waveform} v(xpixel0.ring_out)"]
+        figures.append("half_v")
+    return "\n".join(lines + [".endc"]), figures
 
 
 def main():
@@ -80,12 +94,21 @@ def main():
     runs = []
     for case in ("reference", *chosen):
         pair = [codes[0], near_code] if case == "near" else codes
-        runs.append((case, *deck(pair, CASES[case], CYCLES, RECORD, neighbour_on=case != "alone")))
+        runs.append((case, *deck(pair, CASES[case], CYCLES + EXTRA_CYCLES, RECORD, neighbour_on=case != "alone",
+                                 waveform=f"victim_{case}.txt")))
     results = dict(zip(("reference", *chosen), env.simulate_together(runs)))
+
+    # the victim's 100-cycle means, one for each starting edge over the record
+    windows = {}
+    for case, found in results.items():
+        edges = rising_edges(*read_waveform(env.folder / f"victim_{case}.txt"), found["half_v"], start=SETTLE)
+        windows[case] = window_frequencies(edges, CYCLES) / 1e6
+        print(f"windows_{case} = {len(windows[case])}")
 
     reference = results["reference"]
     print(f"victim_mhz_reference = {reference['victim_mhz']:.4f}")
     print(f"neighbour_mhz_reference = {reference['neighbour_mhz']:.4f}")
+    print(f"window_spread_reference_khz = {numpy.ptp(windows['reference']) * 1e3:.2f}")
     shifts = {}
     for case in chosen:
         found = results[case]
@@ -93,7 +116,12 @@ def main():
         if "neighbour_mhz" in found:
             print(f"neighbour_mhz_{case} = {found['neighbour_mhz']:.4f}")
             print(f"gap_{case}_mhz = {abs(found['neighbour_mhz'] - found['victim_mhz']):.4f}")
-        shifts[case] = abs(found["victim_mhz"] - reference["victim_mhz"]) * 1e3
+            beat, order = slowest_beat(found["victim_mhz"], found["neighbour_mhz"])
+            print(f"beat_{case}_cycles = {found['victim_mhz'] / max(beat, 1e-9):.1f}")
+            print(f"beat_{case}_order = {order}")
+        print(f"mean_shift_{case}_khz = {abs(found['victim_mhz'] - reference['victim_mhz']) * 1e3:.2f}")
+        print(f"window_spread_{case}_khz = {numpy.ptp(windows[case]) * 1e3:.2f}")
+        shifts[case] = worst_shift(windows[case], windows["reference"]) * 1e3
         print(f"shift_{case}_khz = {shifts[case]:.2f}")
 
     print(f"transients = {env.runs}")
@@ -104,5 +132,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except SimulationError as error:
+    except (SimulationError, WindowError) as error:
         sys.exit(f"crosstalk: {error}")

@@ -55,7 +55,7 @@ def test_failure_lines_must_match_the_count():
 
 
 def test_cases_cover_the_plan():
-    cases = counter.ring_cases()
+    cases = counter.ring_cases(4.49e6, 203.8e6)
     kinds = [kind for _, kind, _, _ in cases]
     rates = {name: hz for name, _, hz, _ in cases}
     assert kinds[0] == "power_up" and kinds.count("power_up") == 1
@@ -72,8 +72,8 @@ def test_case_file_round_trips():
     assert lines == ["odd_phase count 203800000 3.00785083"]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_bench_passes_a_ring_and_fails_a_wrong_slowest_case(tmp_path):
+    assert shutil.which("iverilog"), "the counter bench needs Icarus"
     cases = [("power_up", "power_up", 203.8e6, 0.0), ("ratio_127", "count", 203.8e6, 0.0)]
     assert counter.figures(counter.run(tmp_path, cases), cases) == {"failures": 0, "reset_unknowns": 0}
     cases.append(("slowest_ring", "slowest", 2 * counter.SLOWEST_RING_HZ, 0.0))
