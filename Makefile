@@ -10,7 +10,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all venv tables model test bench gds layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset clean
+.PHONY: all venv tables model test bench gds datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset clean
 
 all: tables test check
 
@@ -41,6 +41,11 @@ bench: gds model
 # the pixel's layout, drawn from its schematic into build/gds/pixel.gds
 gds: venv
 	$(PYTHON) layout/pixel.py
+
+# the datasheet's curves in doc/, from the logs of the last whole run (make check)
+datasheet-plots: venv
+	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib==3.11.2
+	$(PYTHON) tools/datasheet_plots.py build/signoff/wicapring doc
 
 # the layout's picture in the README, doc/pixel_layout.png
 layout-png: gds
@@ -212,7 +217,8 @@ selftest-corners: gds model
 	  } >> runs/selftest.txt; \
 	done
 
-# every planted fault once, with the model fault's figures at each corner in runs/model_fault.txt
+# every planted fault once, with the clean run of every row that the faults need (about an hour);
+# the model fault's figures at each corner go to runs/model_fault.txt
 model-fault: gds model
 	-signoff run $(CONFIG) --only faults > build/faults.log 2>&1
 	grep -q "faults" build/faults.log

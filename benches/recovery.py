@@ -16,7 +16,7 @@ CODES = (25, 50)
 # Row 0 steps by 5 fF and row 1 is held, so row 1's recovered change is the false change that the
 # step causes (pulling through the shared saline and the column) plus the analysis's own error.
 STATES = {"baseline": (20.0, 30.0), "sample": (25.0, 30.0)}
-RECORD = 2e-6
+RECORD = 1e-6
 TABLE_FF = tuple(2.5 * step for step in range(21))
 WORKERS = 6
 

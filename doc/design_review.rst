@@ -3,7 +3,10 @@ Design review
 
 The plan of the channel was reviewed before any design work by reviewers who had no part in it,
 working concrete cases through it. A second review of the plan added four cases (S1 to S4), and
-the review of the first channel and of the revised ring's plan added R12 to R23. This table keeps each failing case, its severity, what was changed, and the bench or run that covers it
+the review of the first channel and of the revised ring's plan added R12 to R23. The review of
+the drawn pixel and the corners added R24 to R28, the review of the plan for the model, the
+counter and the crosstalk bench added R29 to R33, and a trial as a new user added R34. This table
+keeps each failing case, its severity, what was changed, and the bench or run that covers it
 now. "Not built yet" names the part that will cover it, and that part stands in
 ``signoff/pending``.
 
@@ -40,8 +43,9 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - serious
      - Asynchronous reset with synchronised release in both domains, a ``clk``-domain timeout that
        raises ``done`` with ``stopped``, a divide-by-4 prescaler, bench cases en = 0, ratio 1 and
-       ratio 127.
-     - Not built yet: the edge counter's self-checking bench, its reset test and its flow
+       ratio 127, and a dead row straight after a good one.
+     - ``counter`` (``failures``, ``reset_unknowns``), ``flow`` (slack at the slow and fast
+       corners with a 5% derate, violations), fault ``count_not_cleared``
    * - R4
      - 40 um plates at a 40 um pitch touch, and at a 2 um gap they couple by about 2.3 fF, which no
        bench modelled.
@@ -98,7 +102,7 @@ now. "Not built yet" names the part that will cover it, and that part stands in
        C0 + k C fit leaves most of the model's 2%.
      - minor
      - The model's C_eff carries the series-resistance term.
-     - Not built yet: the Verilog-A model and its ``model`` bench
+     - ``model`` at every corner (``error_pct``, ``fit_error_pct``)
    * - S1
      - Rows at 90 and 110 MHz overlap over 0 to 50 fF (77 to 108 MHz against 94 to 132 MHz), so two
        capacitance states give the same pair of tones and tones can't be assigned by order.
@@ -226,5 +230,91 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - The revised ring's highest frequency (code 127, 0 fF, 1.08 V) may pass the counter's
        planned 300 MHz.
      - moderate
-     - It is measured here for the counter to come.
-     - ``make counter-clock`` (``runs/counter_clock.txt``)
+     - It is measured at the 1.08 V corners and crossings, and the counter's flow is closed with a
+       ring-clock constraint 20% above the highest (R25).
+     - ``make counter-clock`` (``runs/counter_clock.txt``); ``flow``
+   * - R24
+     - The command benches included the pixel's schematic after signoff's netlist, so every run
+       simulated the extraction only because ngspice keeps a subcircuit's first definition.
+     - minor
+     - Benches include only the levels above the cells (``bias``, ``wicapring``); every deck
+       takes its cells from signoff.
+     - No "redefinition" warning in the logs of ``drift`` and ``slope``
+   * - R25
+     - The ring runs fastest at high supply and cold, 304.5 MHz at ff, 1.32 V, -20 C, above the
+       planned 299 MHz ring-clock constraint.
+     - moderate
+     - The flow constrains the ring clock at 365 MHz (2.74 ns). Divide-by-4 holds: the first
+       toggle flop has 1.96 ns of slack at the slow corner.
+     - ``flow`` (``slack_slow_ns``, ``slack_fast_ns``); the counter bench's 365 MHz case
+   * - R26
+     - A 2 us record voided a run at a slow, hot crossing with "too short to resolve 0.01 of
+       48.08 MHz", because the resolution came from the tolerance alone.
+     - moderate
+     - The resolution is the window's main-lobe half-width (4/T), applied to the gaps between
+       slots, DC, Nyquist and harmonics. The same rings still stop at 2 us, now because row 0's
+       second harmonic lies 1.96 MHz from row 1's tone; a 2.2 us record passes.
+     - ``tests/test_analysis.py`` (resolution cases)
+   * - R27
+     - The ring's second harmonic is nearly as strong as its fundamental and lies in the other
+       row's range.
+     - serious
+     - Each lower row's harmonic series is fitted on the record and removed before the next row is
+       looked for; a harmonic within 4/T of a tone stops the analysis.
+     - ``tests/test_analysis.py`` (harmonic near and on the higher row); ``channel`` and
+       ``recovery`` use the same analysis
+   * - R28
+     - The crosstalk row misses by several times: the strong reset moves the electrode's charge
+       within R_s C_sen, and the victim's response to the shared saline goes with C_sen / C_node,
+       the ratio that also sets the slope.
+     - serious
+     - No ring studied holds both rows; the locked row carries ``out_of_reach`` with the three
+       recorded attempts and stays in ``signoff/pending`` with its best figure.
+     - ``crosstalk`` at every corner; ``doc/failures.md``
+   * - R29
+     - CI had no room for the model bench, its fault, the counter, the flow, the self-test and the
+       jitter estimate.
+     - serious
+     - The model bench's bias comes from the model's own inverse (no trim), the second channel
+       state and the self-test run at tt only, the self-test's other corners are a recorded run,
+       and every long bench splits into transients that run side by side.
+     - CI wall time in the README
+   * - R30
+     - A change of C_sen within 1 fF needs the model's error to stay put between two states, and
+       a held pixel moves when its neighbour steps.
+     - serious
+     - The model bench runs the channel's codes at 0, 25 and 50 fF at tt and prints the largest
+       change of its error; the recovery bench steps row 0 by 5 fF, holds row 1, and prints both
+       recovered changes.
+     - ``model`` (``error_change_pct``); ``recovery`` (``change_error_ff``, a project row)
+   * - R31
+     - Near (p+1):p ratios the beat of two rings can be 60 cycles long, so a 100-cycle mean moves
+       with where it falls, in the reference case too.
+     - serious
+     - Each crosstalk case runs 60 cycles past its first window, and the shift is the largest
+       difference between any 100-cycle window of the case and any of the reference; the slowest
+       beat of each case is printed.
+     - ``crosstalk`` (``shift_up_khz``, ``beat_up_cycles``, ``window_spread_reference_khz``);
+       ``tests/test_windows.py``
+   * - R32
+     - Rows whose ranges overlap can cross, and slot assignment then gives each tone to the wrong
+       row with no error.
+     - serious
+     - The analysis stops where slots overlap unless each row's counted frequency is given.
+     - ``tests/test_analysis.py`` (crossed and reversed rows, with and without counts)
+   * - R33
+     - A copy-ratio fault would be tracked by a model that takes I_D from a simulation of the
+       patched mirror.
+     - serious
+     - The ratios are constants of the model (code/48, a 1:1 copy, falls at 3 I_D); only the
+       bank's R0 and TC and the ring's trip voltage and capacitances come from block runs. The
+       model bench compares model and row at the same code and vref.
+     - Fault ``copy_width`` (a 4.4 um copy) fails ``model_error`` at every corner, recorded in
+       ``runs/model_fault.txt``
+   * - R34
+     - On a fresh clone with an empty HOME both README commands stopped, on the missing GDS and on
+       the missing Python packages.
+     - serious
+     - Every make target builds what it needs first: the pinned environment, the GDS and the
+       compiled model. The README's commands are make targets, and ``.ci/run`` calls the same.
+     - The README's two commands in a fresh clone with an empty HOME

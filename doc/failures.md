@@ -292,3 +292,78 @@ carried 19.47 and 19.49 uA after the two starts. The end
 current is now the mean of the last 100 ns, and the saturation point is the first 50 ns mean
 that reaches 99% of it. The margin then reads 226, 352 and 86 mV at tt, ss_cold and ff_hot, so
 the instant reading had overstated it at ff_hot.
+
+**The model bench's windows ran past the record.** A first model bench sized every window for
+55 MHz, and the channel's row at code 25 and 50 fF ran at about 54 MHz, so its measure fell off
+the end (`signoff sim signoff/wicapring.toml model --corner tt`). Each window is now sized from
+the frequency that the model expects for its run, with 30% to spare.
+
+**A model compiled during a run.** A model bench read errors of 4.1 and 5.7% at ss_cold and
+ff_hot after the Verilog-A was recompiled, without one parameter, while the bench ran with the old
+parameter card. The bench was run again on the new model (0.27 and 0.71%). The compiled model is
+a make target that the check depends on, built before any bench runs.
+
+## Model
+
+**Two temperature terms that one side run could not tell apart.** The first model carried both a
+linear TC of the trip voltage and a temperature exponent of its overdrive. The fit's runs hold one
+temperature besides the corner's, so the two terms traded against each other: a unit test fitted
+points from a known model to 1e-5 and still missed it by 0.3% at 60 C. The exponent was dropped,
+and the trip's temperature term is linear.
+
+## Self-test logic
+
+**Bench hang in Icarus.** Forks from an automatic task shared the task's variables with the next
+call, so a stopped ring toggled with zero delay for ever. The behavioural ring is now one `always`
+block with `fork`/`join_any` and a retune event.
+
+**Icarus `case` on strings.** It stopped with "%cmp/u operand width mismatch"; an `if`/`else`
+chain of string compares replaced it.
+
+**Slow placement.** With 8 threads on a shared machine, global placement of 287 cells took 49 s
+plus 31 s; with `NUM_CORES=2` it took 1 s plus 1.5 s.
+
+**Reset removal against the prescaled clock.** Releasing the counting side's reset from the
+tap-domain synchroniser failed removal against the prescaled clock (hold -0.74 ns before repair,
+-0.33 ns after), because that clock's insertion delay runs through both toggle flops. A reset
+synchroniser clocked by the prescaled clock now releases it, and its clear pins are excepted.
+
+**Mixed corner latencies.** With both corners loaded in one session the divided clocks took the
+slow corner's latency at the fast one, and the flow's finish report read -0.066 ns of hold at the
+fast corner. The flow script times each corner alone, as sign-off does (+0.12 ns).
+
+**Inverted bench check.** The bench's "slowest ring" check was inverted, and a test caught it. The
+stalled case also counted its cycles from the stall instead of from the start.
+
+## Analysis
+
+**Resolution from the tolerance alone (finding R26).** The old rule asked for tolerance x f x T
+of at least 1, so 1% of 48 MHz in 2 us was refused. The rule is now the window's main-lobe
+half-width, 4/T, applied to the gaps between slots, DC, Nyquist and harmonics.
+
+**Peak interpolation alone.** The log-parabola fit on the Blackman-Harris spectrum was up to
+1.3 kHz off on synthetic records, and that error grows k times at the k-th harmonic and leaves a
+residue after the harmonic is removed. Each tone is now refined to the best fit of one windowed
+sine.
+
+## Period jitter
+
+**Stretch row missed.** The estimate from .noise is 12.4 to 13.0 ps against 5 ps. At about
+10 uA each slow edge integrates a few ps of its own starving device's noise, and the row lines add
+about 6 ps that is common to every edge. It would need about six times the current and node
+capacitance at 100 MHz, which was not tried.
+
+**Tests that passed when they should not have.** `pytest.approx` has a default absolute tolerance
+of 1e-12, which passes any jitter written in seconds. The tests use `abs=0`.
+
+**ngspice .noise traps.** The input source needs an AC value, or there is no `onoise_spectrum`.
+After `noise`, the current plot is the integrated one, so `setplot noise1` comes before the
+spectra are read. With KLU it stops with "Noise simulation is not (yet) supported with 'option
+KLU'", so the noise runs use the sparse solver.
+
+**First fall-current rule.** The mean slew with a 10% threshold misstated the fall currents (x1's
+came out at 24 uA against 11.5 uA at the window's end); the final slew with a 5% threshold is
+used. The uncorrelated total moved only between 10.5 and 10.9 ps for thresholds from 2 to 10%.
+
+**Probe loading.** Copies of the ring's devices beside the pixel would double the gate load on vp
+and vn, so the pixel is left out of the noise runs.
