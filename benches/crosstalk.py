@@ -2,6 +2,7 @@
 """Shift of a 90 MHz pixel when the 110 MHz pixel on its column steps by 25 fF either way; on request a near and an alone case."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -27,11 +28,24 @@ CORNER_CODES = {"tt": (40, 52), "ss_cold": (53, 69), "ff_hot": (30, 40)}
 KNOWN = 0.75
 CYCLES = 100
 # Two rings a few MHz apart beat, and a 100-cycle mean moves with where it falls against the beat,
-# so each case's record runs 60 cycles past its first window and the bench takes the worst
-# window against the reference's windows. 60 cycles is the slowest beat that a review run found
-# to move the mean (p f_n - (p+1) f_v near p = 22), and the beat that each case shows is printed.
+# so each case's record runs one beat period past its first window and the bench takes the worst
+# window against the reference's windows. The beat is the slowest p f_n - (p+1) f_v from a coarse
+# run of the case. A coarse run's frequencies can be 0.5% off, which moves a high order's beat by
+# several MHz, so a beat that could be slower than EXTRA_CYCLES gets EXTRA_CYCLES, the slowest
+# beat that a review run found to move the mean (near p = 22).
 EXTRA_CYCLES = 60
-RECORD = 1.08 * (CYCLES + EXTRA_CYCLES) / (VICTIM_MHZ * 1e6)
+COARSE_ERROR = 0.005
+RECORD = 1.08 * CYCLES / (VICTIM_MHZ * 1e6)
+
+
+def extra_cycles(victim_mhz, neighbour_mhz):
+    """Cycles past the first window that hold one period of the slowest beat, at most EXTRA_CYCLES."""
+    beat, order = slowest_beat(victim_mhz, neighbour_mhz)
+    low, high = sorted((victim_mhz, neighbour_mhz))
+    fastest_sure = beat - COARSE_ERROR * (order * high + (order + 1) * low)
+    if fastest_sure <= victim_mhz / EXTRA_CYCLES:
+        return EXTRA_CYCLES
+    return math.ceil(victim_mhz / fastest_sure)
 
 # Each case is its own transient from the operating point, the neighbour's capacitance fixed
 # throughout; every shift is the victim's against the reference case, which holds the neighbour
@@ -90,11 +104,21 @@ def main():
         near_code = ratio_for(trim["victim_mhz"], stepped["neighbour_mhz"], codes[1])
         print(f"near_code = {near_code}")
 
+    # each stepped case's beat from a coarse run, side by side
+    probes = [case for case in chosen if case in ("up", "down")]
+    record = 1.3 * TRIM_PERIODS / (0.9 * trim["victim_mhz"] * 1e6)
+    found = env.simulate_together([(f"{case}_probe", *deck(codes, CASES[case], TRIM_PERIODS, record, coarse=True))
+                                   for case in probes])
+    extra = {"reference": extra_cycles(trim["victim_mhz"], trim["neighbour_mhz"]), "near": EXTRA_CYCLES, "alone": 0}
+    extra.update({case: extra_cycles(probe["victim_mhz"], probe["neighbour_mhz"]) for case, probe in zip(probes, found)})
+
     # every case and the reference side by side, one ngspice each
     runs = []
     for case in ("reference", *chosen):
         pair = [codes[0], near_code] if case == "near" else codes
-        runs.append((case, *deck(pair, CASES[case], CYCLES + EXTRA_CYCLES, RECORD, neighbour_on=case != "alone",
+        print(f"extra_cycles_{case} = {extra[case]}")
+        record = RECORD * (CYCLES + extra[case]) / CYCLES
+        runs.append((case, *deck(pair, CASES[case], CYCLES + extra[case], record, neighbour_on=case != "alone",
                                  waveform=f"victim_{case}.txt")))
     results = dict(zip(("reference", *chosen), env.simulate_together(runs)))
 

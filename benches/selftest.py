@@ -18,7 +18,7 @@ COUNT_BITS = 16
 # ngspice. A slowest ring of two clock periods (10 MHz) lets the window be that short and stays
 # far below the pixel at code 127.
 CLOCK_HZ = 20e6
-WINDOW_CYCLES = 32
+WINDOW_CYCLES = 16
 SLOWEST_RING_CYCLES = 2
 CLEAR_CYCLES = 2
 
@@ -32,9 +32,9 @@ WINDOW_OPEN = TAKEN + (CLEAR_CYCLES + 1) * PERIOD
 WINDOW = WINDOW_CYCLES * PERIOD
 STOP = WINDOW_OPEN + WINDOW + 6 * PERIOD
 
-# Ring periods averaged from the window's opening: 250 periods end within the window for a
-# ring above 156 MHz, and the ring is settled over the whole window.
-RING_PERIODS = 250
+# Ring periods averaged from the window's opening: 120 periods end within the window for a
+# ring above 150 MHz, and the ring is settled over the whole window.
+RING_PERIODS = 120
 FIGURES = ["selftest_count", "selftest_expected", "selftest_error_counts", "selftest_ring_mhz",
            "selftest_done", "selftest_stopped"]
 

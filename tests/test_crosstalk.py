@@ -31,3 +31,12 @@ def test_alone_case_stops_the_neighbour():
     assert names == ["victim_mhz"]
     assert re.search(r"(?m)^ren1_0 0 en1_0 1k$", body)
     assert re.search(r"(?m)^ren0_0 enable_s en0_0 1k$", body)
+
+
+def test_extra_cycles_cover_a_fast_beat_and_cap_a_slow_one():
+    # 2 x 130 against 3 x 90: a 10 MHz beat, at least 7.35 MHz with the coarse run's error
+    assert crosstalk.extra_cycles(90.0, 130.0) == 13
+    # the same beat counted in cycles of a 130 MHz victim
+    assert crosstalk.extra_cycles(130.0, 90.0) == 18
+    # near p = 16 the coarse run's error could make the beat arbitrarily slow
+    assert crosstalk.extra_cycles(90.0, 95.5) == crosstalk.EXTRA_CYCLES

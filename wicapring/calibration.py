@@ -14,8 +14,12 @@ MARGIN = 0.7
 FIT_CURRENTS = (6e-6, 9.5e-6, 14e-6)
 FIT_FF = (0, 25, 50)
 SIDE_CURRENT = 9.5e-6
-SIDE_FF = (0, 50)
+SIDE_FF = (25,)
 BANK_TEMPS = (-20, 27, 85)
+# On ideal row currents the lines start at their operating point and no bias loop has to settle,
+# so the fit runs measure sooner than the row's own benches. Measured after 60 ns, three fit runs
+# read within 0.04% of the same runs measured after 0.15 us at tt and ss_cold.
+FIT_SETTLE = 0.08e-6
 
 
 def label(value):
@@ -34,20 +38,20 @@ def bank_deck(temps=BANK_TEMPS):
     return "\n".join(lines + [".endc"]), [f"bank_ohm_{label(temp)}" for temp in temps]
 
 
-def measured(lines, node, expected, temp=None):
+def measured(lines, node, expected, temp=None, settle=SETTLE):
     """A transient of the ring from the operating point, its frequency after the settle."""
-    stop = SETTLE + (PERIODS + 1) / (MARGIN * expected)
+    stop = settle + (PERIODS + 1) / (MARGIN * expected)
     lines = lines + [".control", f"save v({node}) v(vdd)"] + [f"option temp={temp}"] * (temp is not None)
     lines += [f"tran 100p {stop:.6g} 0 100p",
-              f"meas tran supply_mean avg v(vdd) from={SETTLE:.6g} to={stop:.6g}", "let half = supply_mean/2"]
-    lines += frequency_measure("ring", node, SETTLE, PERIODS)
+              f"meas tran supply_mean avg v(vdd) from={settle:.6g} to={stop:.6g}", "let half = supply_mean/2"]
+    lines += frequency_measure("ring", node, settle, PERIODS)
     return "\n".join(lines + [".endc"]), ["ring_mhz"]
 
 
-def ring_deck(current, capacitance, vdd, temp, expected):
+def ring_deck(current, capacitance, vdd, temp, expected, settle=FIT_SETTLE):
     """The pixel alone on an ideal row current; temp None keeps the corner's."""
     lines = supply(level=f"{vdd:.6g}") + pixel_on_current(current) + electrodes(["electrode"], [capacitance * 1e-15])
-    return measured(lines, "xpixel.ring_out", expected, temp)
+    return measured(lines, "xpixel.ring_out", expected, temp, settle)
 
 
 class Calibration:
