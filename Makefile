@@ -10,7 +10,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all venv tables model test bench gds datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset clean
+.PHONY: all venv tables model test bench gds datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset column-rows clean
 
 all: tables test check
 
@@ -119,16 +119,17 @@ define record
 	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/extra.sim.$(1)/spec/$(1)/$(2)/run.log; } >> runs/$(1).txt
 endef
 
-ring-sweep:
+ring-sweep: gds
 	rm -f runs/ring_sweep.txt
 	$(call record,ring_sweep,tt)
 	$(call record,ring_sweep,ss_cold)
 	$(call record,ring_sweep,ff_hot)
 
-# the ring's highest frequency for the self-test counter, at 1.08 V: ss_cold, tt and the ff 85 C crossing
-counter-clock:
+# the ring's highest frequency for the self-test counter: ss_cold, the ff crossings at 1.08 V and 85 C
+# and at 1.32 V and -20 C (the fastest), and tt at 1.08 V
+counter-clock: gds
 	rm -f runs/counter_clock.txt
-	set -e; for corner in ss_cold ff_hot_low; do \
+	set -e; for corner in ss_cold ff_hot_low ff_cold; do \
 	  signoff sim $(EXTRA) ring_max --corner $$corner; \
 	  { echo "# signoff sim $(EXTRA) ring_max --corner $$corner, pixel extracted"; \
 	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/extra.sim.ring_max/spec/ring_max/$$corner/run.log; } >> runs/counter_clock.txt; \
@@ -137,7 +138,7 @@ counter-clock:
 	{ echo "# signoff sim $(EXTRA) ring_max --corner tt --at vdd=1.08, pixel extracted"; \
 	  grep -hE '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/extra.sim.ring_max/spec/ring_max/tt*/run.log; } >> runs/counter_clock.txt
 
-ring-drift:
+ring-drift: gds
 	rm -f runs/ring_drift.txt
 	set -e; for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(EXTRA) ring_drift --corner $$corner --at vdd=1.08,1.32 --out build/signoff/ring_drift.$$corner > /dev/null; \
@@ -147,11 +148,11 @@ ring-drift:
 	  done; \
 	done
 
-startup-slow:
+startup-slow: gds
 	rm -f runs/startup_slow.txt
 	$(call record,startup_slow,ss_cold)
 
-rbank-tc:
+rbank-tc: gds
 	rm -f runs/rbank_tc.txt
 	$(call record,rbank_tc,tt)
 	$(call record,rbank_tc,ss_cold)
@@ -162,7 +163,7 @@ rbank-tc:
 CROSSINGS ?= ss_hot_low ff_hot_low ss_cold_resbcs ff_hot_reswcs
 CROSSING_BENCHES ?= bias_loop tia tuning startup channel
 
-crossings:
+crossings: gds
 	rm -f runs/crossings.txt
 	set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(EXTRA) $$bench --corner $$corner --out build/signoff/crossing.$$bench.$$corner > /dev/null & \
@@ -174,7 +175,7 @@ crossings:
 	done; done
 
 # the crosstalk bench's alone and near cases, at the three corners
-crosstalk-cases:
+crosstalk-cases: gds
 	rm -f runs/crosstalk_cases.txt
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(EXTRA) crosstalk_cases --corner $$corner --out build/signoff/crosstalk_cases.$$corner > /dev/null & \
@@ -185,8 +186,22 @@ crosstalk-cases:
 	  } >> runs/crosstalk_cases.txt; \
 	done
 
+# the column's DC margin and the TIA with 0 to 8 column sources on at once, without and with a
+# column bleed, at the three corners and the crossings that squeeze the column
+COLUMN_CORNERS := tt ss_cold ff_hot ss_hot_low ff_hot_low ff_hot_reswcs
+column-rows:
+	rm -f runs/column_rows.txt
+	for corner in $(COLUMN_CORNERS); do \
+	  signoff sim $(EXTRA) column_rows --corner $$corner --out build/signoff/column_rows.$$corner > /dev/null & \
+	done; wait
+	set -e; for corner in $(COLUMN_CORNERS); do \
+	  { echo "# signoff sim $(EXTRA) column_rows --corner $$corner, schematic"; \
+	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/column_rows.$$corner/spec/column_rows/$$corner/run.log; \
+	  } >> runs/column_rows.txt; \
+	done
+
 # the drift bench on ten fixed-seed mismatch samples at tt and 1.20 V
-drift-mismatch:
+drift-mismatch: gds
 	signoff sim $(EXTRA) drift_mismatch --corner tt --samples 10 --out build/signoff/drift_mismatch > /dev/null
 	{ echo "# signoff sim $(EXTRA) drift_mismatch --corner tt --samples 10, pixel extracted"; \
 	  for folder in build/signoff/drift_mismatch/spec/drift_mismatch/*/; do \

@@ -25,7 +25,7 @@ SLOWEST_RING_HZ = CLOCK_HZ / 10
 # the block runs at the typical corner.
 RING_FF = 25.0
 WORKERS = 6
-# Ring-clock constraint of the flow, 20% above the highest ring rate (304.5 MHz at ff, 1.32 V, -20 C)
+# Ring-clock constraint of the flow, 20% above the highest ring rate (302.7 MHz at ff, 1.32 V, -20 C)
 RING_CLOCK_CONSTRAINT_HZ = 365e6
 
 

@@ -49,6 +49,7 @@ ac dec 40 100k 10g
 let zt = vm(out)
 let zt_ohm = zt[0]
 echo "zt_ohm = $&zt_ohm"
+wrdata tia_response.txt zt
 meas ac f3db_hz when zt=zt_ohm/sqrt(2) fall=1
 let bw_mhz = f3db_hz/1e6
 echo "bw_mhz = $&bw_mhz"

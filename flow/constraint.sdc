@@ -1,7 +1,7 @@
 # edge_counter: the bench clock and the ring's self-test line, asynchronous to each other
 
 # The bench clock at the top of its 10 to 50 MHz range, and the ring 20% above its highest rate
-# (304.5 MHz at ff, 1.32 V, -20 C, code 127, 0 fF, extracted pixel)
+# (302.7 MHz at ff, 1.32 V, -20 C, code 127, 0 fF, extracted pixel, make counter-clock)
 set clk_period 20.0
 set ring_period 2.74
 

@@ -6,9 +6,13 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from wicapring.analysis import read_record, spectrum  # noqa: E402
 
 FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*) = ([-+0-9.eE]+)$")
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -82,6 +86,52 @@ def slope(run, out):
     fig.savefig(out / "slope.png")
 
 
+def tia_response(run, out):
+    """The TIA bench's closed-loop transimpedance into the 1 pF column."""
+    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for corner in CORNERS:
+        path = run / "spec/tia" / corner / "tia_response.txt"
+        if not path.is_file():
+            sys.exit(f"datasheet_plots: no {path}")
+        data = numpy.loadtxt(path, ndmin=2)
+        axis.semilogx(data[:, 0], 20 * numpy.log10(data[:, 1]), color=COLOURS[corner], label=corner)
+    axis.axhline(20 * numpy.log10(2000), color="k", lw=0.8, ls="--")
+    axis.axvline(250e6, color="k", lw=0.8, ls=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|Z_T| (dB Ohm)")
+    axis.set_title("TIA transimpedance into a 1 pF column and 250 fF (schematic)", fontsize=9)
+    axis.set_ylim(40, 75)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "tia_response.png")
+
+
+def column_spectrum(run, out):
+    """The channel bench at tt: the TIA output's spectrum with the two rows' tones."""
+    folder = run / "spec/channel/tt"
+    record = read_record(folder / "channel_out.txt")
+    found = figures(folder / "run.log")
+    found.update(figures(folder / "post.log"))
+    frequencies, amplitudes = spectrum(record)
+    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    shown = frequencies <= 500e6
+    axis.plot(frequencies[shown] / 1e6, 20 * numpy.log10(numpy.maximum(amplitudes[shown], 1e-7) / 1e-3),
+              color="0.3", lw=0.8)
+    for row in (0, 1):
+        frequency, amplitude = found[f"f_ring{row}_mhz"], found[f"tone{row}_mv"]
+        axis.plot([frequency], [20 * numpy.log10(amplitude)], "o", color=("tab:blue", "tab:red")[row],
+                  label=f"row {row}: {frequency:.1f} MHz, {amplitude:.1f} mV")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("amplitude (dB mV)")
+    axis.set_title("TIA output, 2 us record at tt, two rows (extracted pixels)", fontsize=9)
+    axis.set_ylim(-60, 35)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "column_spectrum.png")
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/wicapring")
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else Path("doc")
@@ -89,6 +139,8 @@ def main():
     frequency_against_capacitance(run, out)
     drift(run, out)
     slope(run, out)
+    tia_response(run, out)
+    column_spectrum(run, out)
 
 
 if __name__ == "__main__":
