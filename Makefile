@@ -10,7 +10,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all venv tables model test bench gds datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset column-rows clean
+.PHONY: all venv tables model test bench gds datasheet datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset column-rows clean
 
 all: tables test check
 
@@ -46,6 +46,12 @@ gds: venv
 datasheet-plots: venv
 	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib==3.11.2
 	$(PYTHON) tools/datasheet_plots.py build/signoff/wicapring doc
+
+# the datasheet's table of rows and its curves, from the last whole run (make check); name that run
+DATASHEET_RUN ?= the last whole run of make check
+datasheet: datasheet-plots
+	$(PYTHON) tools/datasheet.py --run "$(DATASHEET_RUN)" \
+	  signoff/wicapring.toml=build/signoff/wicapring signoff/pixel.toml=build/signoff/pixel
 
 # the layout's picture in the README, doc/pixel_layout.png
 layout-png: gds

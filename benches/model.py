@@ -42,6 +42,13 @@ def main():
     if env.corner == "tt":
         rows += [(channel_code, VREF_NOMINAL, env.vdd, CHANNEL_FF) for channel_code in CHANNEL_CODES]
     model = run_compiled(parameters, rows, env.temp, folder=env.folder)
+
+    # the channel's slot plan at this corner, from the model alone
+    plan = run_compiled(parameters, [(channel_code, VREF_NOMINAL, env.vdd, (0, 50)) for channel_code in CHANNEL_CODES],
+                        env.temp, folder=env.folder)
+    for channel_code, (highest, lowest) in zip(CHANNEL_CODES, plan):
+        print(f"slot_code{channel_code}_c0_mhz = {highest / 1e6:.3f}")
+        print(f"slot_code{channel_code}_c50_mhz = {lowest / 1e6:.3f}")
     runs = [(f"row{index}_{label(capacitance)}f", *row_deck(row_code, row_vref, capacitance, expected))
             for index, (row_code, row_vref, _, capacitances) in enumerate(rows)
             for capacitance, expected in zip(capacitances, model[index])]

@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from datasheet import DatasheetError, table  # noqa: E402
+
+LIMITS = '''
+[[spec]]
+name = "gain"
+figure = "tia.zt_ohm"
+min = 2000
+unit = "Ohm"
+about = "transimpedance"
+
+[[spec]]
+name = "shift"
+figure = "crosstalk.shift_khz"
+max = 100
+unit = "kHz"
+about = "shift |df|"
+out_of_reach = ["three attempts"]
+'''
+
+
+def write_run(folder, lines):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return folder
+
+
+@pytest.fixture
+def configuration(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS)
+    return path
+
+
+def test_least_typical_greatest_and_status(configuration, tmp_path):
+    run = write_run(tmp_path / "run", ["gain,ff_hot,2446,Ohm,schematic", "gain,tt,2724,Ohm,schematic",
+                                       "gain,ss_cold,3003,Ohm,schematic", "shift,ss_cold,925.7,kHz,extracted",
+                                       "shift,tt,518.5,kHz,extracted", "shift,ff_hot,364,kHz,extracted"])
+    lines = table([configuration], [run])
+    gain = next(line for line in lines if line.startswith("| gain "))
+    shift = next(line for line in lines if line.startswith("| shift "))
+    cells = [cell.strip() for cell in gain.split(" | ")]
+    assert cells[3:7] == ["2446", "2724", "3003", "tt, ss_cold, ff_hot"]
+    assert gain.endswith("| schematic | met |")
+    assert "| 364 | 518.5 | 925.7 |" in shift
+    assert shift.endswith("missed, out of reach |")
+    # a pipe in the function's text would split the markdown row
+    assert "shift \\|df\\|" in shift
+
+
+def test_one_corner_below_a_minimum_is_missed(configuration, tmp_path):
+    run = write_run(tmp_path / "run", ["gain,tt,2724,Ohm,schematic", "gain,ss_cold,1999,Ohm,schematic",
+                                       "shift,tt,50,kHz,extracted"])
+    lines = table([configuration], [run])
+    assert next(line for line in lines if line.startswith("| gain ")).endswith("| missed |")
+    assert next(line for line in lines if line.startswith("| shift ")).endswith("| met |")
+
+
+def test_missing_values_fail(configuration, tmp_path):
+    with pytest.raises(DatasheetError, match="does not exist"):
+        table([configuration], [tmp_path / "nothing"])
+
+
+def test_a_row_without_a_value_fails(configuration, tmp_path):
+    run = write_run(tmp_path / "run", ["gain,tt,2724,Ohm,schematic"])
+    with pytest.raises(DatasheetError, match="no value of row shift"):
+        table([configuration], [run])
+
+
+def test_garbled_value_fails(configuration, tmp_path):
+    run = write_run(tmp_path / "run", ["gain,tt,n/a,Ohm,schematic", "shift,tt,50,kHz,extracted"])
+    with pytest.raises(DatasheetError, match="not a number"):
+        table([configuration], [run])
