@@ -244,9 +244,11 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - The ring runs fastest at high supply and cold, 304.5 MHz at ff, 1.32 V, -20 C, above the
        planned 299 MHz ring-clock constraint.
      - moderate
-     - The flow constrains the ring clock at 365 MHz (2.74 ns). Divide-by-4 holds: the first
-       toggle flop has 1.96 ns of slack at the slow corner.
-     - ``flow`` (``slack_slow_ns``, ``slack_fast_ns``); the counter bench's 365 MHz case
+     - The crossing ff, 1.32 V, -20 C, res bcs is a corner of the recorded runs (302.7 MHz with
+       the cascoded mirror), and the flow constrains the ring clock at 365 MHz (2.74 ns), 20% above
+       it. Divide-by-4 holds at the slow corner.
+     - ``make counter-clock`` (``runs/counter_clock.txt``); ``flow`` (``slack_slow_ns``,
+       ``slack_fast_ns``); the counter bench's 365 MHz case
    * - R26
      - A 2 us record voided a run at a slow, hot crossing with "too short to resolve 0.01 of
        48.08 MHz", because the resolution came from the tolerance alone.
@@ -291,11 +293,12 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - Near (p+1):p ratios the beat of two rings can be 60 cycles long, so a 100-cycle mean moves
        with where it falls, in the reference case too.
      - serious
-     - Each crosstalk case runs 60 cycles past its first window, and the shift is the largest
-       difference between any 100-cycle window of the case and any of the reference; the slowest
-       beat of each case is printed.
+     - Each crosstalk case records one period of its slowest beat past its first window (from a
+       coarse run of the case, at most 60 cycles), and the shift is the largest difference between
+       any 100-cycle window of the case and any of the reference. The ring-pair study judges its
+       pairs the same way.
      - ``crosstalk`` (``shift_up_khz``, ``beat_up_cycles``, ``window_spread_reference_khz``);
-       ``tests/test_windows.py``
+       ``tests/test_windows.py``, ``tests/test_crosstalk.py``; ``make ring-pair``
    * - R32
      - Rows whose ranges overlap can cross, and slot assignment then gives each tone to the wrong
        row with no error.
