@@ -10,7 +10,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all venv tables model test bench gds datasheet datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset column-rows clean
+.PHONY: all venv tables model test channel bench gds datasheet datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset column-rows clean
 
 all: tables test check
 
@@ -33,6 +33,11 @@ build/model/wicapring_pixel.osdi: model/wicapring_pixel.va
 
 test: venv
 	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole channel at the typical corner (two rows, the TIA, 2 us of the output and
+# its FFT), with the pinned environment, the drawn pixel and the model built first
+channel: gds model
+	signoff sim $(CONFIG) channel --corner tt
 
 # one bench at one corner, while designing: make bench BENCH=tia CORNER=ss_cold
 bench: gds model
