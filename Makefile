@@ -10,7 +10,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all venv tables model test bench gds datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset clean
+.PHONY: all venv tables model test bench gds datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset ring-pair clean
 
 all: tables test check
 
@@ -107,6 +107,16 @@ ring-reset:
 	  $(PYTHON) tools/ring_study.py --pull --corners tt ss_cold ff_hot --candidates $(LOAD_CANDIDATES); \
 	} > runs/ring_reset.txt.new
 	mv runs/ring_reset.txt.new runs/ring_reset.txt
+
+# two rings on the shared saline, the neighbour landing 4 MHz above the 90 MHz victim: the victim's worst
+# 100-cycle window against the reference's, the slope, and the fit of pull to slope, at the three
+# corners; about 2.5 CPU-hours
+PAIR_CANDIDATES := drawn_6ff clamp_steered4 clamp_steered4_plate10 clamp_steered2
+ring-pair: venv
+	{ echo "# $(PYTHON) tools/ring_study.py --pair --jobs 5 --corners tt ss_cold ff_hot --candidates $(PAIR_CANDIDATES), schematic, ideal row currents"; \
+	  $(PYTHON) tools/ring_study.py --pair --jobs 5 --corners tt ss_cold ff_hot --candidates $(PAIR_CANDIDATES); \
+	} > runs/ring_pair.txt.new
+	mv runs/ring_pair.txt.new runs/ring_pair.txt
 
 ring-study:
 	{ echo "# $(PYTHON) tools/ring_study.py, schematic, ideal row current, ideal loads"; \
