@@ -44,6 +44,8 @@ PAIR_SETTLE = 0.6e-6
 # the usual 0.3%.
 NEIGHBOUR_TOLERANCE = 0.001
 FIT_SLOPE = 424
+# a pair closer than this ran locked
+LOCKED_MHZ = 0.1
 
 # single-threshold stage: starving PMOS at I, trip NMOS onto a starving NMOS of k I
 # sensed stage with reset: detector at I, inverter, NMOS reset of the electrode to vss
@@ -338,6 +340,54 @@ def temperature_coefficients(name, process):
     return name, process, figures
 
 
+def locked(figures):
+    """The two rings ran at one frequency: the pull is the whole gap and says nothing of the slope."""
+    return figures["gap_mhz"] < LOCKED_MHZ
+
+
+def pull_fit(names, corners, slopes, pulls):
+    """Pull against slope at each corner over the candidates whose pair did not lock."""
+    for name in names:
+        for corner in corners:
+            if locked(pulls[name, corner]):
+                print(f"{name}_locked_{corner} = 1")
+    print(f"# fit at each corner over the pairs that did not lock: pull_khz = A (slope_50 / {FIT_SLOPE})^n,")
+    print("# slope_50 being the candidate's slope at 50 fF at that corner with the bias set for 100 MHz,")
+    print("# log-log least squares")
+    for corner in corners:
+        kept = [name for name in names if not locked(pulls[name, corner])]
+        if len(kept) < 2:
+            print(f"# {corner}: fewer than two pairs did not lock, no fit")
+            continue
+        ratios = numpy.log([slopes[name, corner]["slope_khz_per_ff_c50"] / FIT_SLOPE for name in kept])
+        found = numpy.log([max(pulls[name, corner]["pull_khz"], 1e-3) for name in kept])
+        power, offset = numpy.polyfit(ratios, found, 1)
+        print(f"# {corner}: {', '.join(kept)}")
+        print(f"fit_a_khz_{corner} = {math.exp(offset):.4g}")
+        print(f"fit_n_{corner} = {power:.4g}")
+        for target in (100, 60):
+            print(f"fit_slope_50_for_{target}khz_{corner} = {FIT_SLOPE * (target / math.exp(offset)) ** (1 / power):.4g}")
+
+
+def refit(path, names, corners):
+    """The fit again from the figures of a recorded pair study."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    slopes, pulls = {}, {}
+    for name in names:
+        for corner in corners:
+            try:
+                slopes[name, corner] = {"slope_khz_per_ff_c50": figures[f"{name}_slope_khz_per_ff_c50_{corner}"]}
+                pulls[name, corner] = {key: figures[f"{name}_{key}_{corner}"] for key in ("gap_mhz", "pull_khz")}
+            except KeyError as missing:
+                raise StudyError(f"{path} has no figure {missing}") from None
+    pull_fit(names, corners, slopes, pulls)
+
+
+
 def pair_study(names, corners, jobs):
     began = time.monotonic()
     slots = multiprocessing.Semaphore(jobs)
@@ -356,17 +406,7 @@ def pair_study(names, corners, jobs):
         print(f"{name}_least_slope_khz_per_ff = {least:.4g}")
         print(f"{name}_worst_pull_khz = {max(pulls[name, corner]['pull_khz'] for corner in corners):.4g}")
 
-    # pull against slope over the candidates
-    print(f"# fit at each corner over {', '.join(names)}: pull_khz = A (slope_50 / {FIT_SLOPE})^n, slope_50 being the")
-    print("# candidate's slope at 50 fF at that corner with the bias set for 100 MHz, log-log least squares")
-    for corner in corners:
-        ratios = numpy.log([slopes[name, corner]["slope_khz_per_ff_c50"] / FIT_SLOPE for name in names])
-        found = numpy.log([max(pulls[name, corner]["pull_khz"], 1e-3) for name in names])
-        power, offset = numpy.polyfit(ratios, found, 1)
-        print(f"fit_a_khz_{corner} = {math.exp(offset):.4g}")
-        print(f"fit_n_{corner} = {power:.4g}")
-        for target in (100, 60):
-            print(f"fit_slope_50_for_{target}khz_{corner} = {FIT_SLOPE * (target / math.exp(offset)) ** (1 / power):.4g}")
+    pull_fit(names, corners, slopes, pulls)
     print(f"wall_minutes = {(time.monotonic() - began) / 60:.1f}")
 
 
@@ -377,9 +417,14 @@ def main():
     parser.add_argument("--pull", action="store_true", help="victim pull through the shared saline")
     parser.add_argument("--pair", action="store_true",
                         help="slope, and the worst 100-cycle pull at a 4 MHz landing, with a fit of pull to slope")
+    parser.add_argument("--refit", metavar="FILE", help="the pair study's fit again from a recorded run")
     parser.add_argument("--no-tc", action="store_true", help="slope and landing only")
     parser.add_argument("--corners", nargs="*", default=["tt"], choices=list(CORNERS), help="corners of the pull")
     arguments = parser.parse_args()
+
+    if arguments.refit:
+        refit(arguments.refit, arguments.candidates, arguments.corners)
+        return
 
     if arguments.pair:
         pair_study(arguments.candidates, arguments.corners, arguments.jobs)
