@@ -142,7 +142,7 @@ The MIMs and their wiring were removed, so the nodes carry 3.3 to 5.7 fF of wiri
 `signoff run signoff/pixel.toml` gave 481.6, 497.2 and 453.2 kHz/fF on the extraction (482.4,
 497.2 and 452.8 once its benches started from the operating point).
 
-**The strong reset pulls the neighbour's victim (open after three attempts).** The trims of a
+**The strong reset pulls the neighbour's victim (open after four attempts).** The trims of a
 first crosstalk run with the revised ring (`signoff sim signoff/wicapring.toml crosstalk --corner
 tt`, stopped after its trims) showed the 90 MHz victim moved by 1.3 MHz while the stepped
 neighbour sat about 5 MHz above it. The ring-pull study (`make ring-pull`, `runs/ring_pull.txt`,
@@ -174,12 +174,42 @@ Three attempts, each recorded:
    269 to 438 kHz without them (slope 422). In every case the stepped neighbour lands 6.6 to
    10 MHz from the victim, beyond the 4 MHz that the first channel needed.
 
-No variant holds both the slope row and the crosstalk row. The pixel keeps the 1 um reset
-without MIM loads, which holds the slope row with the drawn wiring, and the crosstalk row stays
-in `signoff/pending` with its best figure: 518.5, 925.7 and 364.0 kHz at tt, ss_cold and ff_hot
-with the extracted pixel (whole `.ci/run` on a clean clone, each case its own transient against a
-reference transient), the neighbour landing 4.0 to 7.6 MHz above the victim. The earlier bench,
-which stepped the neighbour inside one transient, read 538.4, 924.4 and 527.9 kHz.
+4. A clamp on the electrode and gentler resets, judged as the crosstalk bench judges a pair
+   (`make ring-pair`, `runs/ring_pair.txt`, two rings on ideal row currents on the shared saline,
+   schematic with the drawn loads, victim at 90 MHz and 25 fF, the neighbour trimmed so that alone
+   at 50 fF it runs 4 MHz above, the worst 100-cycle window of the stepped case against any of the
+   reference). The clamp is a 1u/0.13u PMOS between the electrode's starving PMOS and the
+   electrode, opened through an inverter once x3 has fallen; the steered soft reset pulls the
+   electrode through a limiter of 2 or 4 I_D and a 1 um pair gated by b1 finishes it.
+
+   | Candidate | Least slope (kHz/fF) | Worst-window pull, tt / ss_cold / ff_hot (kHz) |
+   |---|---|---|
+   | today's ring, 6 fF loads, 23 fF plate | 422 | locked: 2298 / 2177 / 2453 |
+   | clamp, steered soft reset at 4 I_D | 412 | 211 / 212 / 186 |
+   | the same with a 10 fF plate | 469 | 335 / 434 / 223 |
+   | clamp, steered soft reset at 2 I_D | 334 | 167 / 225 / 159 |
+
+   Today's ring locked to its neighbour at every corner: both rings ran at 92.1 to 92.5 MHz, so
+   its lock range on ideal currents is wider than the 4 MHz landing. The extracted pixel in CI,
+   whose trims landed the neighbour 4.0 to 7.6 MHz above, did not lock. Over the three that did
+   not lock, the pull follows A (S_50 / 424)^n, S_50 being the slope at 50 fF: A = 235, 289 and
+   192 kHz and n = 2.6, 1.5 and 1.5 at tt, ss_cold and ff_hot, so 60 kHz would take a slope near
+   251, 151 and 198 kHz/fF, and 100 kHz near 305, 211 and 277. With the clamp the electrode stops
+   at 0.74 to 0.96 V, against 1.04 to 1.29 V without it, so the clamp takes off only about a
+   quarter of the dumped charge. A
+   gentler reset lowers the pull and the slope together, and a lighter plate raises both: the
+   victim's response to the shared solution node goes with C_sen / C_node, the ratio that also
+   sets the slope, and its period hangs on the solution's potential at its release and at its trip
+   through the same C_sen / I_D. A smaller swing cancels out, because at a fixed slope it forces a
+   smaller I_D.
+
+No variant holds both the slope row (400 kHz/fF) and the crosstalk row (100 kHz): none reaches a
+least slope of 420 kHz/fF with a worst-window pull of 60 kHz. The pixel keeps the 1 um reset
+without MIM loads, which holds the slope row with the drawn wiring, and the crosstalk row stays in
+`signoff/pending` with its best figure: {{CROSSTALK_FAIL_CI}} Levers outside the pixel, none
+simulated: a lower shared solution resistance (a grounded counter electrode exposed between
+pixels), adjacent rows kept at least about 16 MHz apart, or adjacent rows read in alternate
+records.
 
 **Plate coupling above its budget.** The kit's TopMetal2 sidewall figure
 (227.3/(s + 1.893) aF/um) gives 0.76 fF over 40 um at a 10 um gap, against a 0.5 fF budget. The
