@@ -271,8 +271,12 @@ now. "Not built yet" names the part that will cover it, and that part stands in
        the ratio that also sets the slope.
      - serious
      - No ring studied holds both rows; the locked row carries ``out_of_reach`` with the three
-       recorded attempts and stays in ``signoff/pending`` with its best figure.
-     - ``crosstalk`` at every corner; ``doc/failures.md``
+       recorded attempts and stays in ``signoff/pending`` with its best figure. A fourth attempt
+       judged today's ring and three variants with a clamp and gentler resets by the bench's worst
+       window at a 4 MHz landing: today's ring locks there, and the others pull 159 to 434 kHz,
+       less only where the slope is less.
+     - ``crosstalk`` at every corner; ``make ring-pair`` (``runs/ring_pair.txt``);
+       ``doc/failures.md``
    * - R29
      - CI had no room for the model bench, its fault, the counter, the flow, the self-test and the
        jitter estimate.
