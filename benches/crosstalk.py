@@ -108,7 +108,7 @@ def main():
     probes = [case for case in chosen if case in ("up", "down")]
     record = 1.3 * TRIM_PERIODS / (0.9 * trim["victim_mhz"] * 1e6)
     found = env.simulate_together([(f"{case}_probe", *deck(codes, CASES[case], TRIM_PERIODS, record, coarse=True))
-                                   for case in probes])
+                                   for case in probes]) if probes else []
     extra = {"reference": extra_cycles(trim["victim_mhz"], trim["neighbour_mhz"]), "near": EXTRA_CYCLES, "alone": 0}
     extra.update({case: extra_cycles(probe["victim_mhz"], probe["neighbour_mhz"]) for case, probe in zip(probes, found)})
 

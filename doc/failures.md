@@ -333,6 +333,11 @@ ff_hot after the Verilog-A was recompiled, without one parameter, while the benc
 parameter card. The bench was run again on the new model (0.27 and 0.71%). The compiled model is
 a make target that the check depends on, built before any bench runs.
 
+**Recorded crosstalk cases with no step.** The recorded run of the alone and near cases
+(`make crosstalk-cases`) stopped with "max_workers must be greater than 0": the coarse runs that
+find each step's beat were asked for with no step among the cases. The bench now skips them when
+no step is chosen.
+
 ## Model
 
 **Two temperature terms that one side run could not tell apart.** The first model carried both a
