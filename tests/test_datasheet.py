@@ -78,3 +78,16 @@ def test_garbled_value_fails(configuration, tmp_path):
     run = write_run(tmp_path / "run", ["gain,tt,n/a,Ohm,schematic", "shift,tt,50,kHz,extracted"])
     with pytest.raises(DatasheetError, match="not a number"):
         table([configuration], [run])
+
+
+def test_netlist_names_the_extracted_pixel(configuration, tmp_path):
+    run = write_run(tmp_path / "run", ["gain,tt,2724,Ohm,schematic", "shift,tt,50,kHz,schematic"])
+    (run / "spec" / "tia" / "tt").mkdir(parents=True)
+    (run / "spec" / "tia" / "tt" / "cells.spice").write_text(".subckt tia in out\nR1 in out 3k\n.ends\n")
+    (run / "spec" / "crosstalk" / "tt").mkdir(parents=True)
+    (run / "spec" / "crosstalk" / "tt" / "cells.spice").write_text(
+        ".subckt ring a b\nX1 a b c d sg13_lv_nmos\n.ends\n.subckt pixel a b\nX0 a b ring\nC0 a b 1f\n.ends\n")
+    lines = table([configuration], [run])
+    assert next(line for line in lines if line.startswith("| gain ")).endswith("| schematic | met |")
+    assert next(line for line in lines if line.startswith("| shift ")).endswith(
+        "| extracted pixel, other blocks schematic | met |")
