@@ -191,7 +191,7 @@ Three attempts, each recorded:
 
    Today's ring locked to its neighbour at every corner: both rings ran at 92.1 to 92.5 MHz, so
    its lock range on ideal currents is wider than the 4 MHz landing. The extracted pixel in CI,
-   whose trims landed the neighbour 4.0 to 7.6 MHz above, did not lock. Over the three that did
+   whose trims landed the neighbour 5.5 to 7.6 MHz above, did not lock. Over the three that did
    not lock, the pull follows A (S_50 / 424)^n, S_50 being the slope at 50 fF: A = 235, 289 and
    192 kHz and n = 2.6, 1.5 and 1.5 at tt, ss_cold and ff_hot, so 60 kHz would take a slope near
    251, 151 and 198 kHz/fF, and 100 kHz near 305, 211 and 277. With the clamp the electrode stops
@@ -206,7 +206,11 @@ Three attempts, each recorded:
 No variant holds both the slope row (400 kHz/fF) and the crosstalk row (100 kHz): none reaches a
 least slope of 420 kHz/fF with a worst-window pull of 60 kHz. The pixel keeps the 1 um reset
 without MIM loads, which holds the slope row with the drawn wiring, and the crosstalk row stays in
-`signoff/pending` with its best figure: {{CROSSTALK_FAIL_CI}} Levers outside the pixel, none
+`signoff/pending` with its best figure: 669.4, 308.3 and 529.6 kHz at tt, ss_cold
+and ff_hot with the extracted pixel, the worst 100-cycle window of the step up against the
+reference's windows, the neighbour landing 5.5 to 7.6 MHz above the victim (whole `.ci/run` on a
+clean clone, CI wall time 2642 s). Earlier benches that took one 100-cycle mean read 518.5, 925.7
+and 364.0 kHz for nearly the same circuit. Levers outside the pixel, none
 simulated: a lower shared solution resistance (a grounded counter electrode exposed between
 pixels), adjacent rows kept at least about 16 MHz apart, or adjacent rows read in alternate
 records.
