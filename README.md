@@ -345,19 +345,20 @@ of the reference (`wicapring/windows.py`), so it does not depend on where one wi
 the beat, and the spread of the reference's own windows is printed too
 (`window_spread_reference_khz`). In the whole run of the Results the worst window of the step up moved the victim by 669.4, 308.3 and
 529.6 kHz at tt, ss_cold and ff_hot, with the stepped neighbour 5.5, 5.7 and 7.6 MHz above it
-(means 488.5, 219.8 and 377.9 kHz apart; slowest beats of 36, 179 and 147 victim cycles, of order
-16, 16 and 12, so each case ran the 60 extra cycles). The step down moved it by 51.0, 89.1 and
+(means 488.5, 219.8 and 377.9 kHz apart). The slowest beats in the cases' records were 36, 179 and
+147 victim cycles, at orders 16, 16 and 12; from the coarse runs the bench could not rule out a
+beat slower than 60 cycles, so each step up ran the 60 extra cycles. The step down moved it by 51.0, 89.1 and
 71.5 kHz, and the reference's own windows spread over 48.1, 35.4 and 53.8 kHz. The row takes the
 worse of the two steps, so it stands at 669.4 kHz against 100, out of reach, in
 `signoff/pending`. Earlier benches that took one 100-cycle mean read 518.5, 925.7 and 364.0 kHz for
-nearly the same circuit, which is why the bench now takes the worst window.
+nearly the same circuit; such a mean moves with where its window falls against the beat.
 
 The reset edge of the stepped neighbour's electrode pushes its charge through the saline within
 R_s C_sen, and the 2.2 kOhm that the plates share turns it into a spike on the victim's electrode.
 The victim's response to the shared node goes with C_sen / C_node, the same ratio that sets the
 slope, so in this ring the pull and the slope rise together. Four attempts are recorded in
-`doc/failures.md` ('The strong reset pulls the neighbour's victim'); the fourth is the ring-pair
-study below. The fourth (`make ring-pair`, `runs/ring_pair.txt`) judges two rings
+`doc/failures.md` ('The strong reset pulls the neighbour's victim'). The fourth, the ring-pair
+study (`make ring-pair`, `runs/ring_pair.txt`), judges two rings
 on ideal row currents on the shared saline, schematic with the drawn loads, the way the bench
 judges a pair: the victim at 90 MHz and 25 fF, the neighbour trimmed so that alone at 50 fF it
 runs 4 MHz above it, the worst 100-cycle window against the reference's. Today's ring locked to

@@ -196,8 +196,7 @@ Three attempts, each recorded:
    192 kHz and n = 2.6, 1.5 and 1.5 at tt, ss_cold and ff_hot, so 60 kHz would take a slope near
    251, 151 and 198 kHz/fF, and 100 kHz near 305, 211 and 277. With the clamp the electrode stops
    at 0.74 to 0.96 V, against 1.04 to 1.29 V without it, so the clamp takes off only about a
-   quarter of the dumped charge. A
-   gentler reset lowers the pull and the slope together, and a lighter plate raises both: the
+   quarter of the dumped charge. A gentler reset lowers the pull and the slope together, and a lighter plate raises both: the
    victim's response to the shared solution node goes with C_sen / C_node, the ratio that also
    sets the slope, and its period hangs on the solution's potential at its release and at its trip
    through the same C_sen / I_D. A smaller swing cancels out, because at a fixed slope it forces a
@@ -210,8 +209,7 @@ without MIM loads, which holds the slope row with the drawn wiring, and the cros
 and ff_hot with the extracted pixel, the worst 100-cycle window of the step up against the
 reference's windows, the neighbour landing 5.5 to 7.6 MHz above the victim (whole `.ci/run` on a
 clean clone, CI wall time 2642 s). Earlier benches that took one 100-cycle mean read 518.5, 925.7
-and 364.0 kHz for nearly the same circuit. Levers outside the pixel, none
-simulated: a lower shared solution resistance (a grounded counter electrode exposed between
+and 364.0 kHz for nearly the same circuit. Levers outside the pixel, none simulated: a lower shared solution resistance (a grounded counter electrode exposed between
 pixels), adjacent rows kept at least about 16 MHz apart, or adjacent rows read in alternate
 records.
 
