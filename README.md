@@ -336,13 +336,14 @@ fails `counter_bench` in every CI run.
 The specification's crosstalk row takes a 90 MHz victim and a 110 MHz neighbour at 25 fF on one
 column, and steps the neighbour's C_sen by 25 fF either way. `benches/crosstalk.py` trims both
 rows (codes by proportion, then vref), and runs the reference (neighbour at 25 fF) and each step
-as transients of their own, side by side, the neighbour in each starting from its own phase. A
+as transients of their own, side by side, each from its own operating point. A
 coarse run of each case gives the two rings' frequencies, from which the bench finds the slowest
 beat p f_neighbour - (p+1) f_victim (p up to 22) and prints its period in victim cycles
 (`beat_up_cycles`); each case then records 100 cycles plus one period of that beat (at most 60
 cycles more). The shift is the largest difference between any 100-cycle window of the case and any
-of the reference (`wicapring/windows.py`), so it does not depend on where one window falls against
-the beat, and the spread of the reference's own windows is printed too
+of the reference (`wicapring/windows.py`). Over one period of the beat the windows pass through
+every relative phase of the two rings, so the figure does not depend on where one window falls
+against the beat or on the phase at which the rings start, and the spread of the reference's own windows is printed too
 (`window_spread_reference_khz`). In the whole run of the Results the worst window of the step up moved the victim by 669.4, 308.3 and
 529.6 kHz at tt, ss_cold and ff_hot, with the stepped neighbour 5.5, 5.7 and 7.6 MHz above it
 (means 488.5, 219.8 and 377.9 kHz apart). The slowest beats in the cases' records were 36, 179 and
