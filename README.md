@@ -343,12 +343,17 @@ beat p f_neighbour - (p+1) f_victim (p up to 22) and prints its period in victim
 cycles more). The shift is the largest difference between any 100-cycle window of the case and any
 of the reference (`wicapring/windows.py`). Over one period of the beat the windows pass through
 every relative phase of the two rings, so the figure does not depend on where one window falls
-against the beat or on the phase at which the rings start, and the spread of the reference's own windows is printed too
-(`window_spread_reference_khz`). In the whole run of the Results the worst window of the step up moved the victim by 669.4, 308.3 and
+against that beat or on the phase at which the rings start. A beat slower than 60 cycles is
+covered only in part: the record stops 60 cycles past the first window, the slowest beat that
+review runs found to move a 100-cycle mean (near p = 22). Covering a 180-cycle beat would add
+about 120 cycles to each step up, an estimated 25 CPU-minutes over the three corners, and the
+last whole run ended one minute inside its budget. The spread of the reference's own windows is
+printed too (`window_spread_reference_khz`). In the whole run of the Results the worst window of the step up moved the victim by 669.4, 308.3 and
 529.6 kHz at tt, ss_cold and ff_hot, with the stepped neighbour 5.5, 5.7 and 7.6 MHz above it
 (means 488.5, 219.8 and 377.9 kHz apart). The slowest beats in the cases' records were 36, 179 and
 147 victim cycles, at orders 16, 16 and 12; from the coarse runs the bench could not rule out a
-beat slower than 60 cycles, so each step up ran the 60 extra cycles. The step down moved it by 51.0, 89.1 and
+beat slower than 60 cycles, so each step up ran the 60 extra cycles, which hold all of the tt
+beat and about a third of the ss_cold and ff_hot ones. The step down moved it by 51.0, 89.1 and
 71.5 kHz, and the reference's own windows spread over 48.1, 35.4 and 53.8 kHz. The row takes the
 worse of the two steps, so it stands at 669.4 kHz against 100, out of reach, in
 `signoff/pending`. Earlier benches that took one 100-cycle mean read 518.5, 925.7 and 364.0 kHz for
