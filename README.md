@@ -156,8 +156,8 @@ CPU time.
 ## Running it
 
 Two commands on a fresh machine, from the project's root. The first runs the main job, the whole
-channel at the typical corner (two rows, the TIA, 2 us of the output and its FFT, each row's tone
-and C_sen):
+channel at the typical corner (two rows, the TIA, 2 us of the output and its FFT, and each row's
+tone at the output):
 
     make channel
 
