@@ -71,10 +71,11 @@ trimmed at 27 C stays within 3% of its frequency from -20 to 85 C without any fu
 ## Electrical characteristics
 
 Every row of the specification, at the corners tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C,
-resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). "extracted" means the drawn
-pixel's capacitance extraction with the bias network, mirror bank and TIA as schematics, "model"
-the compiled Verilog-A model, and "schematic" the block's schematic alone. Rows that stand at
-one corner say why in the specification's limits. A missed row is printed as missed with its
+resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). In the netlist column, "extracted
+pixel, other blocks schematic" is the drawn pixel's capacitance extraction with the bias network,
+mirror bank and TIA as schematics, "extracted" the drawn pixel alone, "schematic" the blocks'
+schematics alone, and the model, counter, flow, self-test and recovery rows name their netlists
+in words. Rows that stand at one corner give their reason in the configuration. A missed row is printed as missed with its
 figure. The drift row's least and greatest values are those of the three supplies at each corner,
 the worst of -20, 27 and 85 C at each.
 
