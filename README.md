@@ -115,8 +115,8 @@ spare (two earlier whole runs, with nearly the same benches, took 2279 and 2575 
 the channel's rows 2392 s and its planted faults 179 s after them; the pixel's configuration ran
 beside it (DRC 40 s, its slope rows 608 s).
 
-CPU minutes of each bench in that run, read by sampling the CPU time of every process under the
-clone once a second (a process's last second or less is not counted, and a deck that ends within
+CPU minutes of each bench in that run, read by a sampler run beside CI (not part of the project)
+that took the CPU time of every process under the clone once a second (a process's last second or less is not counted, and a deck that ends within
 a second reads 0), with when each bench ran, in minutes from the start of CI:
 
 | Bench | Configuration | Runs | CPU minutes | Longest run | From, to |
@@ -500,8 +500,11 @@ schematic pixel. `doc/pixel_layout.png` shows the layout (`make layout-png`).
 
 ## Substitutions and open items
 
-Everything that is not met or not built yet is listed in `signoff/pending` with its reason, and
-CI prints that list. The design review and the tests or runs that cover each finding are in
+Every part of the specification is built. What is not met is listed in `signoff/pending` with its
+reason, and CI prints that list: the crosstalk row, out of reach after four recorded attempts, with
+its best figure (669.4 kHz at worst against 100), and the stretch row for period jitter (12.2 to
+12.8 ps against 5). The eight-row column is the specification's later work; its margin run is
+recorded above. The design review and the tests or runs that cover each finding are in
 `doc/design_review.rst`, and the failures met while designing are in `doc/failures.md`.
 
 ## Analysis
