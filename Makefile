@@ -52,11 +52,16 @@ datasheet-plots: venv
 	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib==3.11.2
 	$(PYTHON) tools/datasheet_plots.py build/signoff/wicapring doc
 
-# the datasheet's table of rows and its curves, from the last whole run (make check); name that run
+# the table of rows in the datasheet and the README, and the datasheet's curves, from the last whole
+# run (make check); name that run
 DATASHEET_RUN ?= the last whole run of make check
+# handed over in the environment, so that quotes or backticks in the run's name stay text
+export DATASHEET_RUN
+DATASHEET_RUNS := signoff/wicapring.toml=build/signoff/wicapring signoff/pixel.toml=build/signoff/pixel
 datasheet: datasheet-plots
-	$(PYTHON) tools/datasheet.py --run "$(DATASHEET_RUN)" \
-	  signoff/wicapring.toml=build/signoff/wicapring signoff/pixel.toml=build/signoff/pixel
+	for sheet in doc/datasheet.md README.md; do \
+	  $(PYTHON) tools/datasheet.py --run "$$DATASHEET_RUN" --datasheet $$sheet $(DATASHEET_RUNS) || exit 1; \
+	done
 
 # the layout's picture in the README, doc/pixel_layout.png
 layout-png: gds

@@ -340,6 +340,12 @@ a make target that the check depends on, built before any bench runs.
 find each step's beat were asked for with no step among the cases. The bench now skips them when
 no step is chosen.
 
+**A run's name that ran as a command.** `make datasheet` put `DATASHEET_RUN` into its recipe
+inside double quotes, so a name written with backticks around `.ci/run` was run by the shell: a
+whole CI started, and its `signoff run` emptied the run folder that the tables had been made from
+(they were already written). The name now reaches the script through the environment, where the
+shell does not read it again, and the target writes the README's table as well as the datasheet's.
+
 ## Model
 
 **Two temperature terms that one side run could not tell apart.** The first model carried both a
