@@ -348,7 +348,7 @@ covered only in part: the record stops 60 cycles past the first window, the slow
 review runs found to move a 100-cycle mean (near p = 22). Covering a 180-cycle beat would add
 about 120 cycles to each step up, an estimated 25 CPU-minutes over the three corners, and the
 last whole run ended one minute inside its budget. The spread of the reference's own windows is
-printed too (`window_spread_reference_khz`). In the whole run of the Results the worst window of the step up moved the victim by 669.4, 308.3 and
+printed too (`window_spread_reference_khz`). In the whole run of the Results, extracted pixels, the worst window of the step up moved the victim by 669.4, 308.3 and
 529.6 kHz at tt, ss_cold and ff_hot, with the stepped neighbour 5.5, 5.7 and 7.6 MHz above it
 (means 488.5, 219.8 and 377.9 kHz apart). The slowest beats in the cases' records were 36, 179 and
 147 victim cycles, at orders 16, 16 and 12; from the coarse runs the bench could not rule out a
@@ -383,7 +383,7 @@ least about 16 MHz apart, or adjacent rows read in alternate records.
 
 The specification's later work is an eight-row column with a bias network per row. Its DC margin
 is a recorded run: `make column-rows` (`benches/extra/column_rows.sp`, `runs/column_rows.txt`)
-puts the TIA and eight column sources on the 1 pF column, holds a ninth source's column at a slow
+puts the TIA and eight column sources (schematics) on the 1 pF column, holds a ninth source's column at a slow
 ramp to find where it leaves saturation, and turns 0 to 8 sources on at once, at tt, ss_cold,
 ff_hot and the crossings ss_hot_low, ff_hot_low and ff_hot_reswcs. Each source adds 20 uA to the
 TIA's load and lowers the column's headroom. With the two rows of today the margin is 83 mV at

@@ -346,6 +346,12 @@ whole CI started, and its `signoff run` emptied the run folder that the tables h
 (they were already written). The name now reaches the script through the environment, where the
 shell does not read it again, and the target writes the README's table as well as the datasheet's.
 
+**A fit over pairs that had locked.** The ring-pair study's first fit of pull against slope took
+every candidate, and today's ring had locked to its neighbour at every corner, so its pull was
+the whole gap and the fit's power came out at 5.8 at tt. The study now leaves a pair out of the
+fit when the two rings ran within 0.1 MHz, and the recorded run carries the fit again from its
+own figures (`tools/ring_study.py --refit`).
+
 ## Model
 
 **Two temperature terms that one side run could not tell apart.** The first model carried both a
