@@ -283,8 +283,9 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - serious
      - The model bench's bias comes from the model's own inverse (no trim), the second channel
        state and the self-test run at tt only, the self-test's other corners are a recorded run,
-       and every long bench splits into transients that run side by side. The whole run on a
-       clean clone took 2642 s against 2700 s: 316 CPU-minutes on 8 cores, the crosstalk bench 90
+       and every long bench splits into transients that run side by side. Whole runs on clean
+       clones took 2642 s and, on the final sources, 2861 s against 2700 s, so the budget is not
+       met reliably and stands in ``signoff/pending``: 316 CPU-minutes on 8 cores, the crosstalk bench 90
        of them, the model bench 19, its fault 17, the counter, flow and self-test 9 together.
      - CI wall time and each bench's CPU minutes in the README (section 'CI time')
    * - R30

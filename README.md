@@ -108,9 +108,12 @@ Other figures of the same run:
 
 ## CI time
 
-The whole `.ci/run` of the Results, on a clean clone with an empty HOME on this 8-core machine,
-printed a CI wall time of 2642 s (44.0 minutes), within the 45-minute budget with one minute to
-spare (two earlier whole runs, with nearly the same benches, took 2279 and 2575 s). The set-up
+The last whole `.ci/run`, on a clean clone of the final sources with an empty HOME on this 8-core
+machine, printed a CI wall time of 2861 s (47.7 minutes): green, but 161 s over the 45-minute
+budget. The run of the Results, one commit earlier with the same benches and decks, printed 2642 s
+(44.0 minutes), and the two runs printed the same figure for every row; earlier whole runs with
+nearly the same benches took 2279 and 2575 s. The budget is not met reliably, and it stands in
+`signoff/pending`. The figures below are those of the 2642 s run. The set-up
 (apt, the Python environment, tables, the 144 tests of that run, the GDS and the model) took about a minute,
 the channel's rows 2392 s and its planted faults 179 s after them; the pixel's configuration ran
 beside it (DRC 40 s, its slope rows 608 s).
@@ -150,8 +153,11 @@ mismatch runs had freed cores, and ran beside the model, counter, flow, jitter, 
 self-test benches. The measured critical path: the channel's ff_hot record (15.9 CPU-minutes,
 stretched to 25 minutes by the shared cores) ended the rows at 41.0 minutes, then the planted
 faults, which signoff runs after the rows, ended with the copy_width fault's model bench at ff_hot
-at 44.0 minutes. A slower machine would exceed the budget: the crosstalk bench alone is 28% of the
-CPU time.
+at 44.0 minutes. In the 2861 s run the rows ended at 44.7 minutes, again on the channel's ff_hot
+record, and the faults took 178 s after them. Since the cores are full, only less CPU time brings
+the run back within 45 minutes with room: the crosstalk bench alone is 28% of it, and the model,
+counter and recovery benches each repeat the same calibration runs at tt, because benches share
+no results.
 
 ## Running it
 
