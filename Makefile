@@ -10,7 +10,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all venv tables model test channel bench gds datasheet datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset ring-pair column-rows clean
+.PHONY: all venv tables model test channel bench gds datasheet datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset ring-pair column-rows accuracy clean
 
 all: tables test check
 
@@ -123,6 +123,19 @@ ring-reset:
 	  $(PYTHON) tools/ring_study.py --pull --corners tt ss_cold ff_hot --candidates $(LOAD_CANDIDATES); \
 	} > runs/ring_reset.txt.new
 	mv runs/ring_reset.txt.new runs/ring_reset.txt
+
+# the plain decks that run at reltol 1e-3 (channel, startup, tuning, mismatch) rerun as they are and at
+# the configuration's 1e-4, every corner and sample, each figure and the CPU time side by side; about
+# 3 CPU-hours
+ACCURACY_BENCHES := channel startup tuning mismatch
+accuracy: gds model
+	for bench in $(ACCURACY_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --out build/signoff/accuracy.$$bench > build/signoff/accuracy.$$bench.log 2>&1 & \
+	done; wait
+	{ echo "# make accuracy: signoff sim $(CONFIG) BENCH for $(ACCURACY_BENCHES), then $(PYTHON) tools/accuracy.py on each bench's runs, pixel extracted"; \
+	  $(PYTHON) tools/accuracy.py $(foreach bench,$(ACCURACY_BENCHES),build/signoff/accuracy.$(bench)/spec/$(bench)); \
+	} > runs/accuracy.txt.new
+	mv runs/accuracy.txt.new runs/accuracy.txt
 
 # two rings on the shared saline, the neighbour landing 4 MHz above the 90 MHz victim: the victim's worst
 # 100-cycle window against the reference's, the slope, and the fit of pull to slope, at the three

@@ -88,6 +88,10 @@ save xpixela.ring_out xpixelb.ring_out vdd
 * across alterparam and reset.
 
 * pixel A alone, ten periods once settled
+* reltol 1e-3 rather than the configuration's 1e-4 (make accuracy): the sigma of f0_dev_pct over
+* 30 samples moves by 1%, far inside its sampling error of about 13%, although single samples
+* move by up to 0.3 points; 0.35 of the CPU time. reset drops the option, so it is set again
+option reltol=1e-3
 tran 200p 0.22u
 let rel_a = v(xpixela.ring_out) - 0.5*v(vdd)
 meas tran ta1 when rel_a=0 rise=1 td=0.1u > /dev/null
@@ -100,6 +104,7 @@ set fa = $&fa_mhz
 alterparam ena=0
 alterparam enb=1
 reset
+option reltol=1e-3
 tran 200p 0.22u
 let rel_b = v(xpixelb.ring_out) - 0.5*v(vdd)
 meas tran tb1 when rel_b=0 rise=1 td=0.1u > /dev/null

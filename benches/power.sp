@@ -41,6 +41,7 @@ rct surface layer 1g
 rspread layer 0 7.75k
 
 .control
+set num_threads=1
 save v(xpixel.ring_out) v(vdd) v(supply_s) i(vsupply)
 tran 100p 0.45u 0 100p
 meas tran supply_mean avg v(vdd) from=0.15u to=0.45u

@@ -75,6 +75,9 @@ Rsol d 0 7.75k
 .control
 set num_threads=1
 save xpixel.ring_out vdd
+* reltol 1e-3 rather than the configuration's 1e-4 (make accuracy): settle_us within 0.4% and
+* frequencies within 0.5%, at 0.4 of the CPU time; reset drops the option, so it is set again
+option reltol=1e-3
 tran 200p 2.5u uic
 let rel = v(xpixel.ring_out) - 0.5*v(vdd)
 
@@ -103,6 +106,7 @@ set settle = $&settle
 * reference at the same code, started in the fundamental mode
 alterparam held=1
 reset
+option reltol=1e-3
 tran 200p 0.85u
 let rel = v(xpixel.ring_out) - 0.5*v(vdd)
 meas tran tr0 when rel=0 rise=1 > /dev/null

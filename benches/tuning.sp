@@ -73,6 +73,9 @@ save xpixel.ring_out vdd
 
 * code 1, 0.16 uA, 1.5 to 10 MHz over the corners: the third and fourth periods after enable,
 * within 0.5% of the settled period at ss_cold and ff_hot
+* reltol 1e-3 rather than the configuration's 1e-4 (make accuracy): f_low_mhz within 0.1% and
+* f_high_mhz 1.0 to 1.2% lower, at 0.4 of the CPU time; reset drops the option, so it is set again
+option reltol=1e-3
 tran 1n 4u
 let rel = v(xpixel.ring_out) - 0.5*v(vdd)
 meas tran tl1 when rel=0 rise=3 > /dev/null
@@ -88,6 +91,7 @@ alterparam bit4=1
 alterparam bit5=1
 alterparam bit6=1
 reset
+option reltol=1e-3
 tran 200p 0.4u
 let rel = v(xpixel.ring_out) - 0.5*v(vdd)
 meas tran th1 when rel=0 rise=1 td=0.15u > /dev/null
