@@ -10,7 +10,7 @@ EXTRA := runs/extra.toml
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all venv tables model test channel bench gds datasheet datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset ring-pair column-rows accuracy clean
+.PHONY: all venv tables model test channel bench gds datasheet datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset ring-pair column-rows accuracy crosstalk-beat clean
 
 all: tables test check
 
@@ -126,7 +126,7 @@ ring-reset:
 
 # the plain decks that run at reltol 1e-3 (channel, startup, tuning, mismatch) rerun as they are and at
 # the configuration's 1e-4, every corner and sample, each figure and the CPU time side by side; about
-# 3 CPU-hours
+# 2 CPU-hours
 ACCURACY_BENCHES := channel startup tuning mismatch
 accuracy: gds model
 	for bench in $(ACCURACY_BENCHES); do \
@@ -224,6 +224,19 @@ crosstalk-cases: gds
 	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/crosstalk_cases.$$corner/spec/crosstalk_cases/$$corner/command.log; \
 	  } >> runs/crosstalk_cases.txt; \
 	done
+
+# the crosstalk bench with up to 200 cycles past each first window, so that every case's record
+# holds the slowest beats that CI's 60 cut short (179 and 147 cycles at ss_cold and ff_hot), at the
+# three corners; about 90 CPU-minutes
+crosstalk-beat: gds
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(EXTRA) crosstalk_full_beat --corner $$corner --out build/signoff/crosstalk_full_beat.$$corner > /dev/null & \
+	done; wait
+	set -e; { for corner in tt ss_cold ff_hot; do \
+	  echo "# signoff sim $(EXTRA) crosstalk_full_beat --corner $$corner, pixel extracted"; \
+	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/crosstalk_full_beat.$$corner/spec/crosstalk_full_beat/$$corner/command.log; \
+	done; } > runs/crosstalk_full_beat.txt.new
+	mv runs/crosstalk_full_beat.txt.new runs/crosstalk_full_beat.txt
 
 # the column's DC margin and the TIA with 0 to 8 column sources on at once, without and with a
 # column bleed, at the three corners and the crossings that squeeze the column

@@ -80,7 +80,7 @@ xfixture fixture_col fixture_vdd ibias fixture_vdd 0 colsrc
 set num_threads=1
 save v(out) v(xchannel.col) v(xchannel.xpixel0.ring_out) v(xchannel.xpixel1.ring_out) v(vdd) i(vcolumn)
 * reltol 1e-3 rather than the configuration's 1e-4 (make accuracy): tones within 1.7%, ring
-* frequencies within 0.3% and col_margin_mv one 20 mV step lower at ff_hot, at 0.6 of the CPU time
+* frequencies within 0.3% and col_margin_mv one 20 mV step lower at ff_hot, at half the CPU time
 option reltol=1e-3
 tran 100p 2.15u 0.15u 100p
 

@@ -38,13 +38,13 @@ COARSE_ERROR = 0.005
 RECORD = 1.08 * CYCLES / (VICTIM_MHZ * 1e6)
 
 
-def extra_cycles(victim_mhz, neighbour_mhz):
-    """Cycles past the first window that hold one period of the slowest beat, at most EXTRA_CYCLES."""
+def extra_cycles(victim_mhz, neighbour_mhz, cap=EXTRA_CYCLES):
+    """Cycles past the first window that hold one period of the slowest beat, at most cap."""
     beat, order = slowest_beat(victim_mhz, neighbour_mhz)
     low, high = sorted((victim_mhz, neighbour_mhz))
     fastest_sure = beat - COARSE_ERROR * (order * high + (order + 1) * low)
-    if fastest_sure <= victim_mhz / EXTRA_CYCLES:
-        return EXTRA_CYCLES
+    if fastest_sure <= victim_mhz / cap:
+        return cap
     return math.ceil(victim_mhz / fastest_sure)
 
 # Each case is its own transient from the operating point, the neighbour's capacitance fixed
@@ -78,7 +78,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cases", nargs="+", choices=[case for case in CASES if case != "reference"],
                         default=list(ROW_CASES))
-    chosen = parser.parse_args().cases
+    parser.add_argument("--extra-cycles", type=int, default=EXTRA_CYCLES,
+                        help="the most cycles that a record runs past its first window")
+    args = parser.parse_args()
+    chosen, cap = args.cases, args.extra_cycles
     env = Environment()
 
     # trim both rows at once, by proportion
@@ -109,8 +112,9 @@ def main():
     record = 1.3 * TRIM_PERIODS / (0.9 * trim["victim_mhz"] * 1e6)
     found = env.simulate_together([(f"{case}_probe", *deck(codes, CASES[case], TRIM_PERIODS, record, coarse=True))
                                    for case in probes]) if probes else []
-    extra = {"reference": extra_cycles(trim["victim_mhz"], trim["neighbour_mhz"]), "near": EXTRA_CYCLES, "alone": 0}
-    extra.update({case: extra_cycles(probe["victim_mhz"], probe["neighbour_mhz"]) for case, probe in zip(probes, found)})
+    extra = {"reference": extra_cycles(trim["victim_mhz"], trim["neighbour_mhz"], cap), "near": cap, "alone": 0}
+    extra.update({case: extra_cycles(probe["victim_mhz"], probe["neighbour_mhz"], cap)
+                  for case, probe in zip(probes, found)})
 
     # every case and the reference side by side, one ngspice each
     runs = []

@@ -90,7 +90,7 @@ save xpixela.ring_out xpixelb.ring_out vdd
 * pixel A alone, ten periods once settled
 * reltol 1e-3 rather than the configuration's 1e-4 (make accuracy): the sigma of f0_dev_pct over
 * 30 samples moves by 1%, far inside its sampling error of about 13%, although single samples
-* move by up to 0.3 points; 0.35 of the CPU time. reset drops the option, so it is set again
+* move by up to 0.3 points; 0.4 of the CPU time. reset drops the option, so it is set again
 option reltol=1e-3
 tran 200p 0.22u
 let rel_a = v(xpixela.ring_out) - 0.5*v(vdd)

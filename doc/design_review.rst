@@ -284,10 +284,12 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - The model bench's bias comes from the model's own inverse (no trim), the second channel
        state and the self-test run at tt only, the self-test's other corners are a recorded run,
        and every long bench splits into transients that run side by side. Whole runs on clean
-       clones took 2642 s and, on the final sources, 2861 s against 2700 s, so the budget is not
-       met reliably and stands in ``signoff/pending``: 316 CPU-minutes on 8 cores, the crosstalk bench 90
-       of them, the model bench 19, its fault 17, the counter, flow and self-test 9 together.
-     - CI wall time and each bench's CPU minutes in the README (section 'CI time')
+       clones still took 2642 to 2908 s against 2700 s, on 316 CPU-minutes. The channel, startup,
+       tuning and mismatch decks now run at reltol 1e-3, where their rows' figures moved by at most 1.7%
+       (a ring's frequency by 0.3%), and the channel deck on one thread; the whole run then took
+       1910 s on about 223 CPU-minutes.
+     - CI wall time and each bench's CPU minutes in the README (section 'CI time'); ``make
+       accuracy`` (``runs/accuracy.txt``)
    * - R30
      - A change of C_sen within 1 fF needs the model's error to stay put between two states, and
        a held pixel moves when its neighbour steps.
@@ -303,9 +305,11 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - Each crosstalk case records one period of its slowest beat past its first window (from a
        coarse run of the case, at most 60 cycles), and the shift is the largest difference between
        any 100-cycle window of the case and any of the reference. The ring-pair study judges its
-       pairs the same way.
+       pairs the same way. Records of up to 200 cycles past the first window moved the figure by
+       at most 3 kHz against CI's 60.
      - ``crosstalk`` (``shift_up_khz``, ``beat_up_cycles``, ``window_spread_reference_khz``);
-       ``tests/test_windows.py``, ``tests/test_crosstalk.py``; ``make ring-pair``
+       ``tests/test_windows.py``, ``tests/test_crosstalk.py``; ``make ring-pair``;
+       ``make crosstalk-beat``
    * - R32
      - Rows whose ranges overlap can cross, and slot assignment then gives each tone to the wrong
        row with no error.

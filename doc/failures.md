@@ -352,6 +352,17 @@ the whole gap and the fit's power came out at 5.8 at tt. The study now leaves a 
 fit when the two rings ran within 0.1 MHz, and the recorded run carries the fit again from its
 own figures (`tools/ring_study.py --refit`).
 
+**CI over its 45 minutes.** Whole runs on clean clones took 2642 to 2908 s against 2700 s, on 316
+CPU-minutes with the cores nearly always busy. Every plain deck ran at the configuration's reltol
+of 1e-4, and the channel deck, which did not set `num_threads=1`, took a second core for each of
+its runs. `make accuracy` reran the channel, startup, tuning and mismatch decks at 1e-3 and 1e-4
+(`runs/accuracy.txt`): their rows moved by at most 1.7%, so those four decks now run at 1e-3 and
+the channel deck on one thread, and the whole run took 1910 s.
+
+**Accuracy reruns without the kit's models.** The first `make accuracy` stopped with "Unable to
+find definition of model ... sg13g2_lv_nmos_psp": its reruns of signoff's decks lacked the kit's
+`.spiceinit`, which loads the PSP and resistor models. The tool now copies it beside each rerun.
+
 ## Model
 
 **Two temperature terms that one side run could not tell apart.** The first model carried both a
