@@ -286,8 +286,8 @@ now. "Not built yet" names the part that will cover it, and that part stands in
        and every long bench splits into transients that run side by side. Whole runs on clean
        clones still took 2642 to 2908 s against 2700 s, on 316 CPU-minutes. The channel, startup,
        tuning and mismatch decks now run at reltol 1e-3, where their rows' figures moved by at most 1.7%
-       (a ring's frequency by 0.3%), and the channel deck on one thread; the whole run then took
-       1910 s on about 223 CPU-minutes.
+       (a ring's frequency by 0.3%), and the channel deck on one thread; two whole runs then took
+       1910 and 1773 s on 223 and 209 CPU-minutes.
      - CI wall time and each bench's CPU minutes in the README (section 'CI time'); ``make
        accuracy`` (``runs/accuracy.txt``)
    * - R30

@@ -357,7 +357,7 @@ CPU-minutes with the cores nearly always busy. Every plain deck ran at the confi
 of 1e-4, and the channel deck, which did not set `num_threads=1`, took a second core for each of
 its runs. `make accuracy` reran the channel, startup, tuning and mismatch decks at 1e-3 and 1e-4
 (`runs/accuracy.txt`): their rows moved by at most 1.7%, so those four decks now run at 1e-3 and
-the channel deck on one thread, and the whole run took 1910 s.
+the channel deck on one thread, and whole runs took 1910 and 1773 s.
 
 **Accuracy reruns without the kit's models.** The first `make accuracy` stopped with "Unable to
 find definition of model ... sg13g2_lv_nmos_psp": its reruns of signoff's decks lacked the kit's
