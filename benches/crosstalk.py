@@ -32,7 +32,8 @@ CYCLES = 100
 # window against the reference's windows. The beat is the slowest p f_n - (p+1) f_v from a coarse
 # run of the case. A coarse run's frequencies can be 0.5% off, which moves a high order's beat by
 # several MHz, so a beat that could be slower than EXTRA_CYCLES gets EXTRA_CYCLES, the slowest
-# beat that a review run found to move the mean (near p = 22).
+# beat that a review run found to move the mean (near p = 22). Records of up to 200 extra cycles
+# (make crosstalk-beat) moved the worst window by at most 3 kHz.
 EXTRA_CYCLES = 60
 COARSE_ERROR = 0.005
 RECORD = 1.08 * CYCLES / (VICTIM_MHZ * 1e6)

@@ -2,12 +2,12 @@
 """Each deck of a `signoff sim` run, rerun as it is (reltol 1e-3) and without its `option reltol=1e-3`
 lines (the configuration's 1e-4), with every figure and the CPU time of both side by side.
 
-    python3 tools/accuracy.py build/signoff/wicapring.sim.channel/spec/channel ...
+    python3 tools/accuracy.py build/signoff/accuracy.channel/spec/channel ...
 
 Each argument is a bench's folder of runs (one folder a corner or sample, each with run.sp). The
-reruns go to build/accuracy/BENCH/RUN/TOLERANCE, one ngspice each, side by side; a bench with a post script
-in the configuration gets it run on the rerun too. Runs of mismatch also give the sigma of each
-figure over the samples, as the specification's row takes it."""
+reruns go to build/accuracy/BENCH/RUN/TOLERANCE, one ngspice each, side by side; a bench with a
+post script in the configuration gets it run on the rerun too. Sample runs (mismatch) also give
+the sigma of each figure over the samples, as the specification's row takes it."""
 
 import argparse
 import concurrent.futures
