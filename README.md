@@ -477,7 +477,7 @@ figures move at 1e-3.
 | Self-test at the three corners, pixel extracted (`make selftest-corners`) | `runs/selftest.txt` | counts of 41, 33 and 47 against 40.92, 33.31 and 47.00 expected from the ring on `tap` (204.6, 166.6 and 235.0 MHz) at tt, ss_cold and ff_hot, at most 0.31 count apart; `done` high and `stopped` low at each |
 | Model fault at the three corners (`make model-fault`) | `runs/model_fault.txt` | the copy widened from 4 to 4.4 um lifts the model's error to 8.52, 8.93 and 8.09% at tt, ss_cold and ff_hot (the row's limit is 2%) |
 | Column margin and TIA with 0 to 8 column sources on, without and with a column bleed, six corners, schematic (`make column-rows`) | `runs/column_rows.txt` | see 'Column for eight rows' |
-| The channel, startup, tuning and mismatch decks at reltol 1e-3 and 1e-4, every corner and sample (`make accuracy`) | `runs/accuracy.txt` | rows' figures within 1.7% (tone_min at ff_hot 18.91 against 19.24 mV, tuning_high 164.7 against 166.4 MHz, startup 1.042 against 1.042 us, f0_sigma 0.527 against 0.532%); col_margin_mv at ff_hot 67 against 89 mV; 26.6 against 63.3 CPU-minutes |
+| The channel, startup, tuning and mismatch decks at reltol 1e-3 and 1e-4, every corner and sample, pixel extracted, other blocks schematic (`make accuracy`) | `runs/accuracy.txt` | rows' figures within 1.7% (tone_min at ff_hot 18.91 against 19.24 mV, tuning_high 164.7 against 166.4 MHz, startup 1.042 against 1.042 us, f0_sigma 0.527 against 0.532%); col_margin_mv at ff_hot 67 against 89 mV; 26.6 against 63.3 CPU-minutes |
 | Crosstalk bench with up to 200 cycles past each first window, three corners, pixel extracted (`make crosstalk-beat`) | `runs/crosstalk_full_beat.txt` | the step up recorded for 300 cycles moved the victim's worst 100-cycle window by 669.4, 311.3 and 531.0 kHz at tt, ss_cold and ff_hot, against 669.4, 308.3 and 529.6 kHz with CI's 60 cycles; the step down and the reference, whose slowest beats needed 10 to 31 extra cycles, ran as in CI |
 | Crosstalk bench's alone and near cases, three corners, pixel extracted (`make crosstalk-cases`) | `runs/crosstalk_cases.txt` | with the neighbour stopped, the victim's worst 100-cycle window sat 71.2, 55.7 and 41.2 kHz from the reference's windows (neighbour running at 25 fF, 20 MHz away; means 47.1, 36.3 and 38.4 kHz apart) at tt, ss_cold and ff_hot, and the reference's own windows spread over 48.1, 35.4 and 53.8 kHz; with the neighbour at the code that lands it on the victim (0.31, 0.30 and 0.12 MHz apart) the worst window moved 845, 824 and 1109 kHz |
 | Drift bench on ten fixed-seed mismatch samples, tt, 1.20 V, pixel extracted (`make drift-mismatch`) | `runs/drift_mismatch.txt` | 0.52 to 2.08% against the 3% row; the trim took codes 33 to 38, and the drift rose with the code (0.52 to 0.82% at 34, 2.08% at 38) |
