@@ -46,9 +46,21 @@ Vinj fb top dc 0 ac 1
 Xbank top mix0 mix1 mix2 mix3 mix4 vdd 0 bias_rbank
 Xmirror gate top zero zero zero zero zero zero one vp vn vdd 0 mirror_bank
 
+* starting point
+* Newton from all nodes at zero runs away through the loop past 60 kV, where the kit's
+* poly resistor model pinches off and the bank's resistor-only nodes go singular (xbank.b8,
+* xbank.n11 at ss_cold). We start it near the loop's point instead, with the six legs that
+* ratio code 64 turns off at vdd. The nodesets are released before the point is solved, and
+* loop_error_mv shows where it landed.
+.nodeset v(top)=0.2 v(gate)=0.57 v(ibias)=0.42 v(vp)={vdd-0.55} v(vn)=0.38
++ v(xmirror.master)={vdd-0.42} v(xmirror.stack)=0.62 v(xmirror.copy)=0.38
++ v(xmirror.out0)={vdd} v(xmirror.cas0)={vdd} v(xmirror.out1)={vdd} v(xmirror.cas1)={vdd}
++ v(xmirror.out2)={vdd} v(xmirror.cas2)={vdd} v(xmirror.out3)={vdd} v(xmirror.cas3)={vdd}
++ v(xmirror.out4)={vdd} v(xmirror.cas4)={vdd} v(xmirror.out5)={vdd} v(xmirror.cas5)={vdd}
+
 .control
 set num_threads=1
-save fb top gate xmirror.master
+save fb top vref gate xmirror.master
 
 * operating point at mix code 0
 op
@@ -61,9 +73,19 @@ echo "pass_vds_v = $&pass_vds_v"
 set pm_worst = 360
 set gain_worst = 1000
 set ugf_worst = 1e12
+set error_worst = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam mix = $code
   reset
+
+  * the loop's own point: top must sit at vref
+  op
+  let error_mv = 1000 * abs(v(top) - v(vref))
+  echo "mix $code: loop error $&error_mv mV"
+  if error_mv > $error_worst
+    set error_worst = "$&error_mv"
+  end
+
   ac dec 20 10 1g
   let tloop = -v(top) / v(fb)
   let tdb = db(tloop)
@@ -87,6 +109,7 @@ let ugf_mhz = $ugf_worst / 1e6
 echo "pm_deg = $pm_worst"
 echo "gain_db = $gain_worst"
 echo "ugf_mhz = $&ugf_mhz"
+echo "loop_error_mv = $error_worst"
 .endc
 
 .end
