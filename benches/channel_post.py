@@ -42,7 +42,8 @@ def main():
     record = read_record(folder / "channel_out.txt")
     tones = find_rows(record, counted=rings, counted_error=TOLERANCE)
     amplitudes = [tone.amplitude * 1e3 for tone in tones]
-    for row, amplitude in enumerate(amplitudes):
+    for row, (tone, amplitude) in enumerate(zip(tones, amplitudes)):
+        print(f"f_tone{row}_mhz = {tone.frequency / 1e6:.6f}")
         print(f"tone{row}_mv = {amplitude:.6g}")
     print(f"tone_min_mv = {min(amplitudes):.6g}")
 

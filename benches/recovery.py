@@ -16,7 +16,7 @@ CODES = (25, 50)
 # Row 0 steps by 5 fF and row 1 is held, so row 1's recovered change is the false change that the
 # step causes (pulling through the shared saline and the column) plus the analysis's own error.
 STATES = {"baseline": (20.0, 30.0), "sample": (25.0, 30.0)}
-# 0.6 us resolves 6.7 MHz (four bins), against 19 MHz between the two rows' slots and 23 MHz
+# 0.6 us separates 3.3 MHz (two bins), against 19 MHz between the two rows' slots and 23 MHz
 # between row 0's second harmonic and row 1's tone.
 RECORD = 0.6e-6
 TABLE_FF = tuple(2.5 * step for step in range(21))

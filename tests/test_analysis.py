@@ -13,7 +13,7 @@ sys.path.insert(0, str(CASES))
 
 import make_cases  # noqa: E402
 from wicapring.analysis import (  # noqa: E402
-    AnalysisError, Record, Row, capacitance, change, find_rows, measure, read_record)
+    SEPARATION_BINS, AnalysisError, Record, Row, capacitance, change, find_rows, measure, read_record)
 
 # Tight enough that a factor of 2 in amplitude or a swapped pair of tones fails
 FREQUENCY_ERROR = 1e-3
@@ -21,6 +21,10 @@ AMPLITUDE_ERROR = 0.02
 
 # A tone refined on a clean record lands within this many Hz
 TONE_HZ = 1e3
+
+# a 4 mV tone in 1 mV rms of white noise
+NOISY_TONE_HZ = 10e3
+NOISY_AMPLITUDE_ERROR = 0.05
 
 F_LOW, F_HIGH = 72.43e6, 93.81e6
 SLOT_LOW, SLOT_HIGH = (60e6, 80e6), (85e6, 110e6)
@@ -108,18 +112,18 @@ def test_two_microseconds_resolve_one_percent_of_48_mhz():
 
 
 def test_second_harmonic_of_48_mhz_needs_a_longer_record():
-    # R26's rings: 2 x 48.08 MHz lies 1.96 MHz from 94.2 MHz, inside the 2 MHz of a 2 us record
-    rows = [(48.08e6, 15e-3, 0.4), (94.2e6, 20e-3, 2.2)]
+    # 2 x 48.08 MHz lies 0.76 MHz from 95.4 MHz, inside the 1 MHz of a 2 us record
+    rows = [(48.08e6, 15e-3, 0.4), (95.4e6, 20e-3, 2.2)]
     with pytest.raises(AnalysisError, match="harmonic 2 of row 0"):
-        find_rows(column_of(rows), counted=[48.08e6, 94.2e6])
-    row0, row1 = find_rows(column_of(rows, duration=2.2e-6), counted=[48.08e6, 94.2e6])
+        find_rows(column_of(rows), counted=[48.08e6, 95.4e6])
+    row0, row1 = find_rows(column_of(rows, duration=3e-6), counted=[48.08e6, 95.4e6])
     assert abs(row0.frequency - 48.08e6) < TONE_HZ
-    assert abs(row1.frequency - 94.2e6) < TONE_HZ
+    assert abs(row1.frequency - 95.4e6) < TONE_HZ
     assert row1.amplitude == pytest.approx(20e-3, rel=AMPLITUDE_ERROR)
 
 
 def test_slots_closer_than_the_resolution_ask_for_a_longer_record():
-    slots = [(60e6, 70e6), (71.5e6, 80e6)]
+    slots = [(60e6, 70e6), (70.75e6, 80e6)]
     with pytest.raises(AnalysisError, match="too short.* 2667 ns or more"):
         find_rows(column_of([(65e6, 10e-3, 0.0), (75e6, 10e-3, 0.0)]), slots=slots)
     row0, row1 = find_rows(column_of([(65e6, 10e-3, 0.0), (75e6, 10e-3, 0.0)], duration=3e-6), slots=slots)
@@ -135,7 +139,7 @@ def test_truncated_record_fails():
 
 def test_band_above_nyquist_fails():
     with pytest.raises(AnalysisError, match="Nyquist"):
-        find_rows(record_of(25e-3, 12e-3, step=1e-9), slots=[SLOT_LOW, (400e6, 499e6)])
+        find_rows(record_of(25e-3, 12e-3, step=1e-9), slots=[SLOT_LOW, (400e6, 499.5e6)])
 
 
 # harmonics of a lower row
@@ -162,7 +166,7 @@ def test_second_harmonic_just_outside_the_resolution():
     assert row1_tone.amplitude == pytest.approx(6e-3, rel=AMPLITUDE_ERROR)
 
 
-@pytest.mark.parametrize("offset_bins", [0.0, 1.0, 3.5])
+@pytest.mark.parametrize("offset_bins", [0.0, 1.0, 1.5])
 def test_second_harmonic_on_the_higher_row_fails(offset_bins):
     row1 = 2 * R27_ROW0 + offset_bins / 2e-6
     record = column_of([(R27_ROW0, 15.8e-3, 0.4), (row1, 6e-3, 2.2)])
@@ -174,6 +178,88 @@ def test_third_harmonic_on_the_higher_row_fails():
     record = column_of([(R27_ROW0, 15.8e-3, 0.4), (3 * R27_ROW0 + 0.6e6, 6e-3, 2.2)])
     with pytest.raises(AnalysisError, match="harmonic 3 of row 0"):
         find_rows(record, slots=[(70e6, 80e6), (200e6, 240e6)])
+
+
+# joint fit inside the main lobe
+
+# Row 0's second harmonic is 12.2 mV. Row 1 is weaker than it (4 mV) or stronger (30 mV), and
+# lies below or above it by a number of bins (1/T, 0.5 MHz in 2 us).
+JOINT_AMPLITUDES = (4e-3, 30e-3)
+
+
+def harmonic_and_tone(offset_bins, amplitude, duration=2e-6):
+    row1 = 2 * R27_ROW0 + offset_bins / duration
+    return row1, column_of([(R27_ROW0, 15.8e-3, 0.4), (row1, amplitude, 2.2)], duration)
+
+
+@pytest.mark.parametrize("amplitude", JOINT_AMPLITUDES)
+@pytest.mark.parametrize("offset_bins", [-4.0, -2.5, 2.5, 4.0])
+def test_tone_fitted_jointly_with_a_harmonic_inside_the_lobe(offset_bins, amplitude):
+    row1, record = harmonic_and_tone(offset_bins, amplitude)
+    row0_tone, row1_tone = find_rows(record, slots=R27_SLOTS)
+    assert abs(row0_tone.frequency - R27_ROW0) < TONE_HZ
+    assert abs(row1_tone.frequency - row1) < TONE_HZ
+    assert row0_tone.amplitude == pytest.approx(15.8e-3, rel=AMPLITUDE_ERROR)
+    assert row1_tone.amplitude == pytest.approx(amplitude, rel=AMPLITUDE_ERROR)
+
+
+@pytest.mark.parametrize("amplitude", JOINT_AMPLITUDES)
+@pytest.mark.parametrize("offset_bins", [-1.5, 1.5])
+def test_harmonic_inside_the_separation_stops(offset_bins, amplitude):
+    _, record = harmonic_and_tone(offset_bins, amplitude)
+    with pytest.raises(AnalysisError, match="harmonic 2 of row 0 .* lies within .* of row 1's tone"):
+        find_rows(record, slots=R27_SLOTS)
+
+
+@pytest.mark.parametrize("amplitude", JOINT_AMPLITUDES)
+def test_separation_threshold(amplitude):
+    assert Record.from_samples(times_of(), np.zeros(len(times_of()))).resolution == pytest.approx(1e6, rel=1e-3)
+    row1, record = harmonic_and_tone(SEPARATION_BINS + 0.1, amplitude)
+    _, row1_tone = find_rows(record, slots=R27_SLOTS)
+    assert abs(row1_tone.frequency - row1) < TONE_HZ
+    assert row1_tone.amplitude == pytest.approx(amplitude, rel=AMPLITUDE_ERROR)
+    _, record = harmonic_and_tone(SEPARATION_BINS - 0.1, amplitude)
+    with pytest.raises(AnalysisError, match="harmonic 2 of row 0"):
+        find_rows(record, slots=R27_SLOTS)
+
+
+@pytest.mark.parametrize("offset_bins", [-2.5, 2.5])
+def test_weak_tone_beside_a_harmonic_in_noise(offset_bins):
+    row1, record = harmonic_and_tone(offset_bins, 4e-3)
+    noisy = record.values + 1e-3 * np.random.default_rng(5).standard_normal(len(record.values))
+    _, row1_tone = find_rows(Record(record.start, record.step, noisy), slots=R27_SLOTS)
+    assert abs(row1_tone.frequency - row1) < NOISY_TONE_HZ
+    assert row1_tone.amplitude == pytest.approx(4e-3, rel=NOISY_AMPLITUDE_ERROR)
+
+
+@pytest.mark.parametrize("rings", [(48.08e6, 94.2e6), (48.24e6, 94.87e6)])
+def test_second_harmonic_of_48_mhz_read_in_two_microseconds(rings):
+    # R26's rings, 1.96 MHz from row 0's harmonic, and finding R36's at ss_hot_low, 1.61 MHz
+    record = column_of([(rings[0], 15e-3, 0.4), (rings[1], 10e-3, 2.2)])
+    row0, row1 = find_rows(record, counted=list(rings))
+    assert abs(row0.frequency - rings[0]) < TONE_HZ
+    assert abs(row1.frequency - rings[1]) < TONE_HZ
+    assert row0.amplitude == pytest.approx(15e-3, rel=AMPLITUDE_ERROR)
+    assert row1.amplitude == pytest.approx(10e-3, rel=AMPLITUDE_ERROR)
+
+
+@pytest.mark.parametrize("amplitudes", [(5e-3, 20e-3), (20e-3, 5e-3)])
+def test_neighbouring_tones_fitted_jointly(amplitudes):
+    # 2.5 bins apart, with bands 0.1% wide that clear each other by 1.1 MHz
+    rings = (72e6, 72e6 + 2.5 / 2e-6)
+    record = column_of([(rings[0], amplitudes[0], 0.5), (rings[1], amplitudes[1], 1.5)])
+    row0, row1 = find_rows(record, counted=list(rings), counted_error=1e-3)
+    assert abs(row0.frequency - rings[0]) < TONE_HZ
+    assert abs(row1.frequency - rings[1]) < TONE_HZ
+    assert row0.amplitude == pytest.approx(amplitudes[0], rel=AMPLITUDE_ERROR)
+    assert row1.amplitude == pytest.approx(amplitudes[1], rel=AMPLITUDE_ERROR)
+
+
+def test_counted_bands_closer_than_the_separation_ask_for_a_longer_record():
+    rings = (72e6, 72e6 + 1.5 / 2e-6)
+    record = column_of([(rings[0], 10e-3, 0.5), (rings[1], 10e-3, 1.5)])
+    with pytest.raises(AnalysisError, match="too short.* 3304 ns or more"):
+        find_rows(record, counted=list(rings), counted_error=1e-3)
 
 
 # crossed rows
@@ -390,6 +476,14 @@ def test_channel_post_known_answer(tmp_path):
     assert figures["tone0_mv"] == pytest.approx(make_cases.TONE0_MV, rel=AMPLITUDE_ERROR)
     assert figures["tone1_mv"] == pytest.approx(make_cases.TONE1_MV, rel=AMPLITUDE_ERROR)
     assert figures["tone_min_mv"] == pytest.approx(make_cases.TONE1_MV, rel=AMPLITUDE_ERROR)
+
+
+def test_channel_post_prints_each_tone_frequency(tmp_path):
+    result = run_post(make_cases.write_channel_run(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    assert abs(figures["f_tone0_mhz"] * 1e6 - make_cases.RING0_MHZ * 1e6) < TONE_HZ
+    assert abs(figures["f_tone1_mhz"] * 1e6 - make_cases.RING1_MHZ * 1e6) < TONE_HZ
 
 
 def test_channel_post_missing_figure(tmp_path):

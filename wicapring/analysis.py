@@ -9,20 +9,29 @@ import numpy as np
 
 # 4-term Blackman-Harris: sidelobes near -92 dB, main lobe +-4 bins
 BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
+LOBE_BINS = 4
 
-# Resolution rule: two parts of a record (a row's tone, another row's tone or harmonic, DC) are
-# told apart when they lie at least the window's main-lobe half-width apart, 4 bins or 4/T for a
-# record of T seconds (2 MHz in 2 us). Every row's band must clear its neighbours' bands, DC and
-# the Nyquist frequency by 4/T, so a slot plan whose closest bands are g apart needs a record of
-# 4/g or longer, and a lower row's harmonic within 4/T of a row's tone stops the analysis.
-RESOLUTION_BINS = 4
+# Separation rule: each row's tone is fitted in one windowed least-squares fit with every other
+# part of the record (every found row's harmonic series, and DC), which tells them apart well
+# inside the main lobe. Sines 2 bins apart correlate by 0.20 under the window, so each is read
+# nearly as if alone. Closer, the correlation climbs (0.41 at 1.5 bins, 0.68 at 1 bin), and with
+# it the share of a neighbour's jitter and drift that leaks into the tone, because a fixed sine
+# can't follow them. Parts closer than SEPARATION_BINS / T (1 MHz in 2 us) stop the analysis, and
+# every row's band must clear its neighbours' bands, DC and the Nyquist frequency by as much.
+SEPARATION_BINS = 2
 
 # A peak counts as a tone only this far above the median of its neighbourhood.
 SIGNIFICANCE = 10.0
 NEIGHBOURHOOD_BINS = 40
 
-# golden-section steps that refine a tone's frequency from +-1 bin to about 1e-6 bin
-REFINE_STEPS = 32
+# A tone is refined within SEARCH_BINS of its peak, on a grid of GRID_STEPS a bin and then by
+# golden-section steps to below 1e-6 bin. Once every row is found, each tone is refined again, at
+# most PASSES times, until none moves by SETTLED_BINS.
+SEARCH_BINS = 2
+GRID_STEPS = 8
+REFINE_STEPS = 28
+PASSES = 20
+SETTLED_BINS = 1e-5
 
 # relative error of a counted frequency, unless the caller gives its own
 COUNTED_ERROR = 0.01
@@ -66,7 +75,7 @@ class Record:
 
     @property
     def resolution(self):
-        return RESOLUTION_BINS / self.duration
+        return SEPARATION_BINS / self.duration
 
     @classmethod
     def from_samples(cls, times, values):
@@ -149,7 +158,7 @@ def _mhz(frequency):
 # bands
 
 def _bands(record, slots, counted, counted_error):
-    """Each row's search band, checked against the resolution rule."""
+    """Each row's search band, checked against the separation rule."""
     if slots is None and counted is None:
         raise AnalysisError("give each row's slot or its counted frequency")
     rows = len(slots) if slots is not None else len(counted)
@@ -175,25 +184,25 @@ def _bands(record, slots, counted, counted_error):
                     f"row {row} counted at {_mhz(counted[row])} lies outside its slot "
                     f"({_mhz(slot[0])} to {_mhz(slot[1])})")
 
-    resolution = record.resolution
-    needed = f"the record of {record.duration * 1e9:.4g} ns resolves {_mhz(resolution)}"
+    separation = record.resolution
+    needed = f"the record of {record.duration * 1e9:.4g} ns separates parts {_mhz(separation)} apart"
     order = sorted(range(rows), key=lambda row: bands[row][0])
     lowest, highest = bands[order[0]][0], bands[order[-1]][1]
-    if lowest < resolution:
+    if lowest < separation:
         raise AnalysisError(f"too short: {needed}, and row {order[0]}'s band starts at {_mhz(lowest)}")
-    if highest + resolution > record.sample_rate / 2:
+    if highest + separation > record.sample_rate / 2:
         raise AnalysisError(
-            f"row {order[-1]}'s band ends at {_mhz(highest)}, within {_mhz(resolution)} of the record's "
+            f"row {order[-1]}'s band ends at {_mhz(highest)}, within {_mhz(separation)} of the record's "
             f"Nyquist frequency ({_mhz(record.sample_rate / 2)})")
 
     for below, above in zip(order, order[1:]):
         gap = bands[above][0] - bands[below][1]
-        if gap >= resolution:
+        if gap >= separation:
             continue
         if gap > 0:
             raise AnalysisError(
                 f"too short: rows {below} and {above} may lie {_mhz(gap)} apart and {needed}; "
-                f"a record of {RESOLUTION_BINS / gap * 1e9:.4g} ns or more is needed")
+                f"a record of {SEPARATION_BINS / gap * 1e9:.4g} ns or more is needed")
         if counted is None:
             raise AnalysisError(
                 f"rows {below} and {above} overlap ({_mhz(bands[below][0])} to {_mhz(bands[below][1])} and "
@@ -208,7 +217,7 @@ def _bands(record, slots, counted, counted_error):
 # tones
 
 def _peak(record, values, low, high):
-    """The strongest significant peak bin whose frequency lies within a bin of low to high."""
+    """The strongest significant peak within a bin of low to high: its frequency and amplitude."""
     frequencies, amplitudes = spectrum(record, values)
     width = 1 / record.duration
     band = np.flatnonzero((frequencies >= low - width) & (frequencies <= high + width))
@@ -228,44 +237,110 @@ def _peak(record, values, low, high):
     left, middle, right = np.log(np.maximum(amplitudes[best - 1:best + 2], 1e-300))
     curvature = left - 2 * middle + right
     offset = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
-    return (best + offset) * width
+    return (best + offset) * width, float(amplitudes[best])
 
 
-def _fit(record, values, frequencies):
-    """Windowed least squares of a constant and a sine at each frequency: the fitted waveform,
-    each sine's amplitude and the weighted misfit."""
-    times = record.step * np.arange(len(values))
-    columns = [np.ones_like(times)]
-    for frequency in frequencies:
-        phase = 2 * math.pi * frequency * times
-        columns += [np.cos(phase), np.sin(phase)]
-    design = np.stack(columns)
-    weighted = design * window(len(values))
-    coefficients = np.linalg.solve(weighted @ design.T, weighted @ values)
-    fitted = coefficients @ design
-    misfit = float(np.sum(weighted[0] * (values - fitted) ** 2))
-    return fitted, np.hypot(coefficients[1::2], coefficients[2::2]), misfit
+class _JointFit:
+    """Windowed least squares of a record by a constant and every found row's harmonic series."""
+
+    def __init__(self, record, top):
+        self.values = np.asarray(record.values, dtype=float)
+        self.weights = window(len(self.values))
+        self.times = record.step * np.arange(len(self.values))
+        self.width = 1 / record.duration
+        self.top = top
+
+    def series(self, fundamental):
+        """A row's fundamental and its harmonics up to the top of the fit."""
+        return fundamental * np.arange(1, max(1, int(self.top // fundamental)) + 1)
+
+    def parts(self, fundamentals):
+        """(row, harmonic number, frequency) of every sine in the fit."""
+        return [(row, number, float(frequency)) for row, fundamental in fundamentals.items()
+                for number, frequency in enumerate(self.series(fundamental), start=1)]
+
+    def fixed(self, frequencies):
+        phase = 2 * math.pi * np.outer(frequencies, self.times)
+        return np.concatenate([np.ones((1, len(self.times))), np.cos(phase), np.sin(phase)])
+
+    def solve(self, fixed, frequencies=()):
+        """The fitted waveform, the amplitude of each sine after the fixed columns and the weighted misfit."""
+        phase = 2 * math.pi * np.outer(frequencies, self.times)
+        design = np.concatenate([fixed, np.cos(phase), np.sin(phase)])
+        weighted = design * self.weights
+        coefficients = np.linalg.lstsq(weighted @ design.T, weighted @ self.values, rcond=None)[0]
+        fitted = coefficients @ design
+        misfit = float(np.sum(self.weights * (self.values - fitted) ** 2))
+        free = coefficients[len(fixed):]
+        return fitted, np.hypot(free[:len(frequencies)], free[len(frequencies):]), misfit
+
+    def waveform(self, fundamentals):
+        return self.solve(self.fixed([frequency for _, _, frequency in self.parts(fundamentals)]))[0]
+
+    def amplitudes(self, fundamentals):
+        """Each row's fundamental amplitude, all series fitted together."""
+        parts = self.parts(fundamentals)
+        _, amplitudes, _ = self.solve(self.fixed([]), [frequency for _, _, frequency in parts])
+        return {row: float(amplitude) for (row, number, _), amplitude in zip(parts, amplitudes) if number == 1}
+
+    def refine(self, fundamentals, row, estimate, low, high, search=True):
+        """The frequency of row's fundamental, from low to high, at which the joint fit is best.
+
+        Every other sine is held: the other rows' series and the row's own harmonics at multiples
+        of the estimate.
+        """
+        held = [frequency for other, _, frequency in self.parts(fundamentals) if other != row]
+        fixed = self.fixed(held + list(self.series(estimate)[1:]))
+        weighted = fixed * self.weights
+        gram = np.zeros((len(fixed) + 2, len(fixed) + 2))
+        gram[:len(fixed), :len(fixed)] = weighted @ fixed.T
+        projection = np.concatenate([weighted @ self.values, [0.0, 0.0]])
+
+        # the held block of the normal equations is the same for every trial frequency
+        def misfit(frequency):
+            phase = 2 * math.pi * frequency * self.times
+            free = np.stack([np.cos(phase), np.sin(phase)])
+            cross = weighted @ free.T
+            gram[:len(fixed), len(fixed):] = cross
+            gram[len(fixed):, :len(fixed)] = cross.T
+            gram[len(fixed):, len(fixed):] = (free * self.weights) @ free.T
+            projection[len(fixed):] = (free * self.weights) @ self.values
+            coefficients = np.linalg.lstsq(gram, projection, rcond=None)[0]
+            fitted = coefficients[:len(fixed)] @ fixed + coefficients[len(fixed):] @ free
+            return float(np.sum(self.weights * (self.values - fitted) ** 2))
+
+        # from a peak, a coarse grid first, because a part held near the tone leaves the misfit
+        # with two valleys
+        step = self.width / GRID_STEPS
+        best = estimate
+        if search:
+            grid = np.arange(max(low - self.width, estimate - SEARCH_BINS * self.width),
+                             min(high + self.width, estimate + SEARCH_BINS * self.width) + step / 2, step)
+            if len(grid) > 0:
+                best = grid[int(np.argmin([misfit(frequency) for frequency in grid]))]
+
+        golden = (math.sqrt(5) - 1) / 2
+        lower, upper = best - step, best + step
+        left, right = upper - golden * (upper - lower), lower + golden * (upper - lower)
+        left_misfit, right_misfit = misfit(left), misfit(right)
+        for _ in range(REFINE_STEPS):
+            if left_misfit < right_misfit:
+                upper, right, right_misfit = right, left, left_misfit
+                left = upper - golden * (upper - lower)
+                left_misfit = misfit(left)
+            else:
+                lower, left, left_misfit = left, right, right_misfit
+                right = lower + golden * (upper - lower)
+                right_misfit = misfit(right)
+        return 0.5 * (lower + upper)
 
 
-def _refine(record, values, estimate):
-    """The frequency within a bin of the estimate at which one windowed sine fits best."""
-    def misfit(frequency):
-        return _fit(record, values, [frequency])[2]
-
-    golden = (math.sqrt(5) - 1) / 2
-    low, high = estimate - 1 / record.duration, estimate + 1 / record.duration
-    left, right = high - golden * (high - low), low + golden * (high - low)
-    left_misfit, right_misfit = misfit(left), misfit(right)
-    for _ in range(REFINE_STEPS):
-        if left_misfit < right_misfit:
-            high, right, right_misfit = right, left, left_misfit
-            left = high - golden * (high - low)
-            left_misfit = misfit(left)
-        else:
-            low, left, left_misfit = left, right, right_misfit
-            right = low + golden * (high - low)
-            right_misfit = misfit(right)
-    return 0.5 * (low + high)
+def _check_harmonics(fit, fundamentals, row, frequency, separation):
+    for other, number, part in fit.parts(fundamentals):
+        if other != row and number > 1 and abs(part - frequency) < separation:
+            raise AnalysisError(
+                f"harmonic {number} of row {other} ({_mhz(part)}) lies within {_mhz(separation)} "
+                f"of row {row}'s tone at {_mhz(frequency)}, so the two cannot be told apart in this record")
 
 
 def find_rows(record, slots=None, counted=None, counted_error=COUNTED_ERROR):
@@ -275,39 +350,60 @@ def find_rows(record, slots=None, counted=None, counted_error=COUNTED_ERROR):
     counted: each row's frequency in Hz from the self-test counter, which tells rows apart where
     their slots overlap; each row's tone is then looked for within counted_error of it.
 
-    Rows are taken from the lowest band up. Each row's tone is the strongest peak in its band
-    after the harmonic series of every lower row (a windowed least-squares fit at exact multiples
-    of its fundamental) has been taken off the record.
+    A row is looked for once every row whose harmonics can reach its band has been found, and of
+    such rows the one with the strongest peak goes first, so that a strong tone is off the record
+    before its weaker neighbour is looked for. A row's tone is the strongest peak in its band
+    after the rows found so far have been fitted and taken off the record, refined in one windowed
+    least-squares fit with every found row's harmonic series (exact multiples of its fundamental,
+    up to a main lobe above the highest band). Each tone is then refined again with all rows in
+    the fit.
     """
     bands, order = _bands(record, slots, counted, counted_error)
-    resolution = record.resolution
-    top = max(high for low, high in bands) + resolution
-    residual = np.asarray(record.values, dtype=float)
-    harmonics = []
-    tones = [None] * len(bands)
+    separation = record.resolution
+    fit = _JointFit(record, max(high for low, high in bands) + LOBE_BINS / record.duration)
+    fundamentals = {}
+    pending = list(order)
 
-    for row in order:
-        low, high = bands[row]
-        estimate = _peak(record, residual, low, high)
-        frequency = None if estimate is None else _refine(record, residual, estimate)
-        for other, number, harmonic in harmonics:
-            if frequency is not None and abs(harmonic - frequency) < resolution:
-                raise AnalysisError(
-                    f"harmonic {number} of row {other} ({_mhz(harmonic)}) lies within {_mhz(resolution)} "
-                    f"of row {row}'s tone at {_mhz(frequency)}, so the two cannot be told apart in this record")
-            if frequency is None and low - resolution < harmonic < high + resolution:
-                raise AnalysisError(
-                    f"harmonic {number} of row {other} ({_mhz(harmonic)}) lies in row {row}'s band, "
-                    f"{_mhz(low)} to {_mhz(high)}, and no tone of row {row} stands apart from it")
-        if frequency is None or not low <= frequency <= high:
+    while pending:
+        residual = fit.values - fit.waveform(fundamentals)
+        lowest = bands[pending[0]][0]
+        ready = [row for row in pending
+                 if row == pending[0] or bands[row][1] + LOBE_BINS * fit.width < 2 * lowest]
+        peaks = {row: _peak(record, residual, *bands[row]) for row in ready}
+        found = [row for row in ready if peaks[row] is not None]
+        if not found:
+            row = pending[0]
+            low, high = bands[row]
+            for other, number, part in fit.parts(fundamentals):
+                if number > 1 and low - separation < part < high + separation:
+                    raise AnalysisError(
+                        f"harmonic {number} of row {other} ({_mhz(part)}) lies in row {row}'s band, "
+                        f"{_mhz(low)} to {_mhz(high)}, and no tone of row {row} stands apart from it")
             raise AnalysisError(f"no tone in row {row}'s band, {_mhz(low)} to {_mhz(high)}")
 
-        series = frequency * np.arange(1, max(1, int(top // frequency)) + 1)
-        fitted, amplitudes, _ = _fit(record, residual, series)
-        residual = residual - fitted
-        harmonics += [(row, number, harmonic) for number, harmonic in enumerate(series[1:], start=2)]
-        tones[row] = Tone(float(frequency), float(amplitudes[0]))
-    return tones
+        row = max(found, key=lambda candidate: peaks[candidate][1])
+        frequency = fit.refine(fundamentals, row, peaks[row][0], *bands[row])
+        _check_harmonics(fit, fundamentals, row, frequency, separation)
+        fundamentals[row] = frequency
+        pending.remove(row)
+
+    # every tone again, now with the rows found after it in the fit, until none moves
+    for _ in range(PASSES):
+        moved = 0.0
+        for row in order:
+            frequency = fit.refine(fundamentals, row, fundamentals[row], *bands[row], search=False)
+            moved = max(moved, abs(frequency - fundamentals[row]))
+            fundamentals[row] = frequency
+        if moved < SETTLED_BINS * fit.width:
+            break
+    for row in order:
+        _check_harmonics(fit, fundamentals, row, fundamentals[row], separation)
+        low, high = bands[row]
+        if not low <= fundamentals[row] <= high:
+            raise AnalysisError(f"no tone in row {row}'s band, {_mhz(low)} to {_mhz(high)}")
+
+    amplitudes = fit.amplitudes(fundamentals)
+    return [Tone(float(fundamentals[row]), amplitudes[row]) for row in range(len(bands))]
 
 
 # inversion through the pixel model

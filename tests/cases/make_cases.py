@@ -90,8 +90,8 @@ def write_channel_run(folder, ring0_mhz=RING0_MHZ, ring1_mhz=RING1_MHZ):
 
 
 def main():
-    # the channel record cut to its first 150 ns
-    times = 2e-6 + STEP * np.arange(1501)
+    # the channel record cut to its first 80 ns, too short for its rows' 19.7 MHz gap
+    times = 2e-6 + STEP * np.arange(801)
     write_record(HERE / "truncated_out.txt", times, two_tones(times))
 
 
