@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from datasheet import DatasheetError, table  # noqa: E402
+from datasheet import BEGIN, END, DatasheetError, table  # noqa: E402
 
 LIMITS = '''
 [[spec]]
@@ -91,3 +92,29 @@ def test_netlist_names_the_extracted_pixel(configuration, tmp_path):
     assert next(line for line in lines if line.startswith("| gain ")).endswith("| schematic | met |")
     assert next(line for line in lines if line.startswith("| shift ")).endswith(
         "| extracted pixel, other blocks schematic | met |")
+
+
+def test_compact_form_keeps_the_figures_of_the_full_one(configuration, tmp_path):
+    run = write_run(tmp_path / "run", ["gain,ff_hot,2446,Ohm,schematic", "gain,tt,2724,Ohm,schematic",
+                                       "gain,ss_cold,3003,Ohm,schematic", "shift,tt,518.5,kHz,extracted"])
+    full = table([configuration], [run])
+    compact = table([configuration], [run], "compact")
+    assert compact[0] == "| Row | Limit | Least | Typical (tt) | Greatest | Status |"
+    assert compact[1] == "|---|---|---|---|---|---|"
+    assert compact[2] == "| gain | >= 2000 Ohm | 2446 | 2724 | 3003 | met |"
+    for full_line, compact_line in zip(full[2:], compact[2:]):
+        cells = [cell.strip() for cell in full_line.strip("|").split(" | ")]
+        assert compact_line == "| " + " | ".join(cells[index] for index in (0, 2, 3, 4, 5, 8)) + " |"
+
+
+def test_form_option_writes_between_the_markers(configuration, tmp_path):
+    run = write_run(tmp_path / "run", ["gain,tt,2724,Ohm,schematic", "shift,tt,50,kHz,extracted"])
+    sheet = tmp_path / "README.md"
+    sheet.write_text(f"# Title\n\n{BEGIN}\nold rows\n{END}\n\nAfter.\n")
+    subprocess.run([sys.executable, str(ROOT / "tools" / "datasheet.py"), "--run", "a test run",
+                    "--datasheet", str(sheet), "--form", "compact", f"{configuration}={run}"], check=True)
+    text = sheet.read_text()
+    assert "old rows" not in text
+    assert "| Row | Limit | Least | Typical (tt) | Greatest | Status |" in text
+    assert "| gain | >= 2000 Ohm | 2724 | 2724 | 2724 | met |" in text
+    assert text.startswith("# Title\n") and text.endswith("\n\nAfter.\n")

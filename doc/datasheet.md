@@ -170,13 +170,13 @@ Enable the rows, take a record of the TIA output (2 us is enough for the two-row
 pass it to `wicapring.analysis.measure` with each row's model table. The analysis windows the
 record, finds each row's tone from the lowest slot up, removes that row's whole harmonic series
 by a least-squares fit before it looks for the next row, and turns each frequency into C_sen
-through the model. It stops with a plain error when two tones lie within 4/T (T the record's
+through the model. It stops with a plain error when two tones lie within 2/T (T the record's
 length) or when rows whose slots overlap have no count to tell them apart. A user measures cells
 as a change against a bare baseline, with `wicapring.analysis.change`.
 
 The channel's codes put row 0 at 74.7 MHz and row 1 at 93.6 MHz (channel bench, same run) with C_sen at the ends
-that bring them closest (0 fF on row 0, 50 fF on row 1) at tt. The README gives the slot plan at
-the three corners with the rows' harmonics.
+that bring them closest (0 fF on row 0, 50 fF on row 1) at tt. The analysis document gives the slot
+plan at the three corners with the rows' harmonics ([Slot plan](analysis.md#slot-plan)).
 
 ## Self-test
 
@@ -224,7 +224,7 @@ model_error row).
   target of 5 ps.
 - The column carries two rows. An eight-row column needs a column bleed of about four rows'
   current and more headroom at the TIA's load at 1.08 V (`make column-rows`, described in the
-  README).
+  verification document, [Column for eight rows](verification.md#column-for-eight-rows)).
 - Each row's slots hold other rows' harmonics at some corners and capacitances, and a record
-  whose harmonic lands within 4/T of another row's tone is refused, not answered. Repeat it at
+  whose harmonic lands within 2/T of another row's tone is refused, not answered. Repeat it at
   other codes or with a longer record.

@@ -1,0 +1,235 @@
+# wicapring verification
+
+## Figures of the whole run
+
+Every bench that holds a pixel starts the row from its operating point at full supply and raises
+the ring's enable at 20 ns, except the startup bench, which starts from a 1 us supply ramp; the
+benches measure from 0.15 us (mismatch from 0.1 us).
+
+Other figures of the whole run of the [Results](../README.md#results):
+
+- Drift, nine points: 1.05, 0.77 and 0.56% at tt (1.08, 1.20 and 1.32 V), 1.45, 1.27 and 1.03% at
+  ss_cold, 0.85, 1.11 and 1.35% at ff_hot, with the mix at `MIX_NOM` = 5 and the trim at codes 34,
+  45 and 25.
+- Channel: the rings ran at 74.7 and 93.6 MHz at tt (59.5 and 74.7 at ss_cold, 91.8 and
+  114.3 at ff_hot), with tones of 24.9 and 21.4 mV at the output. The column's margin over the
+  column source's saturation voltage is 226, 352 and 67 mV, against the 50 mV of finding R8,
+  taken from a spare column source whose column ramps slowly over the record, its current in
+  50 ns means. The saturation point moves in 20 mV steps, and at ff_hot it reads one step
+  higher at the deck's reltol of 1e-3 than at 1e-4 (89 mV of margin there, `make accuracy`).
+- Power: 1.09 mW with one ring at 99.3 MHz. Startup: every run ended in the fundamental mode,
+  within 0.02% of its reference run.
+- Model: `model_error` 0.33, 0.23 and 0.70% (tt, ss_cold, ff_hot); at tt at the channel's codes the
+  model's error moved by 0.109% (code 25) and 0.075% (code 50) between 0, 25 and 50 fF.
+- Recovery at tt: row 0 stepped from 20 to 25 fF and was recovered as a change of 4.948 fF
+  (0.052 fF short); the held row 1 read a false change of -0.067 fF. The absolute C_sen read
+  20.13 and 30.57 fF in the baseline and 25.07 and 30.50 fF in the sample, at most 0.57 fF off.
+- Crosstalk: see 'Crosstalk'. Self-test, counter and flow: see [Self-test](design.md#self-test).
+
+## CI time
+
+The whole `.ci/run`, on a clean clone with an empty HOME on this 8-core machine, printed a CI wall
+time of 1773 s (29.6 minutes) against the 45-minute budget, in the run of the [Results](../README.md#results). The set-up
+(apt, the Python environment, tables, the 145 tests, the GDS and the model) took under a minute,
+the channel's rows 1558 s and its planted faults 160 s after them; the pixel's configuration ran
+beside it (DRC 26 s, its slope rows 484 s). The run one commit before, with the same benches,
+printed 1910 s and the same figure for every row. The three whole runs before those, with every
+deck at reltol 1e-4 and the channel deck on two threads, took 2642 to 2908 s.
+
+CPU minutes of each bench in the 1773 s run, read by a sampler run beside CI (not part of the
+project) that took the CPU time of every process under the clone once a second (a process's last
+second or less is not counted), with when each bench ran, in minutes from the start of CI:
+
+| Bench | Configuration | Runs | CPU minutes | Longest run | From, to |
+|---|---|---|---|---|---|
+| crosstalk | wicapring | 3 corners | 63.8 | 25.5 (ff_hot) | 10.1 to 26.5 |
+| slope | wicapring | 3 | 29.2 | 11.1 (ff_hot) | 0.9 to 6.4 |
+| drift | wicapring | 3 corners, 3 supplies each | 19.7 | 2.6 (tt, 1.32 V) | 0.9 to 10.6 |
+| model, fault copy_width | wicapring | 3 | 15.5 | 6.5 (tt) | 26.9 to 29.5 |
+| model | wicapring | 3 | 15.3 | 6.1 (tt, with the channel's codes) | 13.6 to 19.0 |
+| pixel_slope | pixel | 3 | 15.2 | 5.5 (ff_hot) | 0.9 to 9.0 |
+| channel | wicapring | 3 | 13.6 | 6.1 (tt) | 10.4 to 22.7 |
+| mismatch | wicapring | 30 samples | 8.0 | 0.4 | 8.2 to 10.5 |
+| recovery | wicapring | 1 (tt) | 6.9 | 6.9 | 20.4 to 24.2 |
+| selftest | wicapring | 1 (tt) | 5.0 | 5.0 | 20.6 to 26.9 |
+| jitter | wicapring | 3 | 3.9 | 1.4 (ff_hot) | 17.9 to 23.0 |
+| startup | wicapring | 3 | 3.7 | 1.4 (ff_hot) | 11.3 to 16.3 |
+| counter | wicapring | 1 | 1.9 | 1.9 | 16.4 to 17.7 |
+| counter, fault count_not_cleared | wicapring | 1 | 1.9 | 1.9 | 26.9 to 27.7 |
+| bias_loop, fault small_miller_cap | wicapring | 3 | 1.7 | 1.3 (ss_cold) | 26.9 to 29.1 |
+| tuning | wicapring | 3 | 1.7 | 0.6 (ff_hot) | 0.9 to 3.3 |
+| bias_loop | wicapring | 3 | 0.8 | 0.3 (ss_cold) | 10.7 to 11.3 |
+| power | wicapring | 1 | 0.5 | 0.5 | 10.4 to 10.9 |
+| tia | wicapring | 3 | under 0.1 | | 10.3 |
+| drc and the drc fault | pixel | | 0.5 | | 0.9 to 9.2 |
+
+The run used about 209 CPU-minutes in 30 minutes on 8 cores, so the cores were nearly 90% busy
+and the wall time follows the total. signoff takes the rows in the specification's order, so the
+crosstalk, channel and startup transients started at about 10 minutes, once the slope, drift and
+mismatch runs had freed cores. The critical path is the crosstalk bench at ff_hot: its step up
+(8.7 CPU-minutes, stretched to 14.5 minutes by the shared cores) ended the rows at 26.5 minutes,
+and the copy_width fault's model bench, which signoff runs after the rows, ended at 29.5 minutes.
+
+Four plain decks run at reltol 1e-3 rather than the configuration's 1e-4: channel, startup, tuning
+and mismatch. `make accuracy` (`runs/accuracy.txt`) reruns each of their runs at both tolerances.
+Between them the channel's tones moved by at most 1.7%, its ring frequencies by 0.3%, the startup
+settle time by 0.4%, the tuning row's top frequency by 1.0 to 1.2% (lower at 1e-3) and the sigma of
+the mismatch row by 1% (0.527 against 0.532%, far inside the sampling error of 30 samples), for
+0.4 to 0.5 of the CPU time (26.6 against 63.3 CPU-minutes over all the study's runs). The column margin's saturation point reads one 20 mV step
+higher at ff_hot at 1e-3, 67 mV of margin against 89. The slope, drift, model, recovery, jitter
+and crosstalk benches stay at 1e-4 and are not in the study: their figures are small differences of
+frequencies (a 1 fF step is 0.5 to 0.8% of f, the crosstalk shifts 0.1 to 0.7%), against which the
+0.3% that a ring's frequency moved between the tolerances in the channel's runs is too much. The channel deck also sets
+`num_threads=1`, like every other deck, so that its runs do not take a second core for little.
+
+## Crosstalk
+
+The specification's crosstalk row takes a 90 MHz victim and a 110 MHz neighbour at 25 fF on one
+column, and steps the neighbour's C_sen by 25 fF either way. `benches/crosstalk.py` trims both
+rows (codes by proportion, then vref), and runs the reference (neighbour at 25 fF) and each step
+as transients of their own, side by side, each from its own operating point. A
+coarse run of each case gives the two rings' frequencies, from which the bench finds the slowest
+beat p f_neighbour - (p+1) f_victim (p up to 22) and prints its period in victim cycles
+(`beat_up_cycles`); each case then records 100 cycles plus one period of that beat (at most 60
+cycles more). The shift is the largest difference between any 100-cycle window of the case and any
+of the reference (`wicapring/windows.py`). Over one period of the beat the windows pass through
+every relative phase of the two rings, so the figure does not depend on where one window falls
+against that beat or on the phase at which the rings start. A beat slower than 60 cycles is
+covered only in part: the record stops 60 cycles past the first window, the slowest beat that
+review runs found to move a 100-cycle mean (near p = 22). The same bench with up to 200 cycles
+past the first window (`make crosstalk-beat`, `runs/crosstalk_full_beat.txt`, the step up
+recorded for 300 cycles at every corner) read 669.4, 311.3 and 531.0 kHz, within 3 kHz of CI's
+figures below, so the slow beats that CI's records cut short hardly move a 100-cycle window. Their
+periods are poorly defined: from the longer records the slowest beat of the step up came out at
+128 and 1290 cycles at ss_cold and ff_hot, against 179 and 147 from CI's. The spread of the reference's own windows is
+printed too (`window_spread_reference_khz`). In the whole run of the [Results](../README.md#results), extracted pixels, the worst window of the step up moved the victim by 669.4, 308.3 and
+529.6 kHz at tt, ss_cold and ff_hot, with the stepped neighbour 5.5, 5.7 and 7.6 MHz above it
+(means 488.5, 219.8 and 377.9 kHz apart). The slowest beats in the cases' records were 36, 179 and
+147 victim cycles, at orders 16, 16 and 12; from the coarse runs the bench could not rule out a
+beat slower than 60 cycles, so each step up ran the 60 extra cycles, which hold all of the tt
+beat and part of the ss_cold and ff_hot ones. The step down moved it by 51.0, 89.1 and
+71.5 kHz, and the reference's own windows spread over 48.1, 35.4 and 53.8 kHz. The row takes the
+worse of the two steps, so it stands at 669.4 kHz against 100, out of reach, in
+`signoff/pending`. Earlier benches that took one 100-cycle mean read 518.5, 925.7 and 364.0 kHz for
+nearly the same circuit; such a mean moves with where its window falls against the beat.
+
+The reset edge of the stepped neighbour's electrode pushes its charge through the saline within
+R_s C_sen, and the 2.2 kOhm that the plates share turns it into a spike on the victim's electrode.
+The victim's response to the shared node goes with C_sen / C_node, the same ratio that sets the
+slope, so in this ring the pull and the slope rise together. Four attempts are recorded in
+`doc/failures.md` ('The strong reset pulls the neighbour's victim'). The fourth, the ring-pair
+study (`make ring-pair`, `runs/ring_pair.txt`), judges two rings
+on ideal row currents on the shared saline, schematic with the drawn loads, the way the bench
+judges a pair: the victim at 90 MHz and 25 fF, the neighbour trimmed so that alone at 50 fF it
+runs 4 MHz above it, the worst 100-cycle window against the reference's. Today's ring locked to
+its neighbour there at every corner (both at 92.1 to 92.5 MHz). A clamp on the electrode (a
+1u/0.13u PMOS opened once x3 has fallen) with a soft reset through a limiter of 4 I_D pulled 186
+to 212 kHz at a least slope of 412 kHz/fF, the same with a 10 fF plate 223 to 434 kHz at 469, and
+with a 2 I_D limiter 159 to 225 kHz at 334. Over the pairs that did not lock the pull follows
+A (S_50 / 424)^n, with A = 235, 289 and 192 kHz and n = 2.6, 1.5 and 1.5 at tt, ss_cold and
+ff_hot, S_50 being the slope at 50 fF, so 60 kHz would take a slope near 150 to 250 kHz/fF. No
+variant reaches a least slope of 420 kHz/fF with a pull of 60 kHz, so the ring and the pixel stay
+as they are. Levers outside the pixel, none simulated here: a lower shared
+solution resistance (a grounded counter electrode exposed between pixels), adjacent rows kept at
+least about 16 MHz apart, or adjacent rows read in alternate records.
+
+## Column for eight rows
+
+The specification's later work is an eight-row column with a bias network per row. Its DC margin
+is a recorded run: `make column-rows` (`benches/extra/column_rows.sp`, `runs/column_rows.txt`)
+puts the TIA and eight column sources (schematics) on the 1 pF column, holds a ninth source's column at a slow
+ramp to find where it leaves saturation, and turns 0 to 8 sources on at once, at tt, ss_cold,
+ff_hot and the crossings ss_hot_low, ff_hot_low and ff_hot_reswcs. Each source adds 20 uA to the
+TIA's load and lowers the column's headroom. With the two rows of today the margin is 83 mV at
+worst (ff_hot_reswcs). With all eight on it falls to 42 mV at worst (ff_hot_reswcs), below finding
+R8's 50 mV, the TIA's bandwidth to 60 MHz (ss_hot_low) and its gain to 1501 Ohm (ss_cold). The
+change that the eight-row column needs is a column bleed: a PMOS of 16u/1u from vdd into the
+column, its gate on the TIA's bias line, which supplies about 80 uA, four rows' current, so that
+the TIA's load no longer carries it. With the bleed and all eight on, the margin is 73 mV or more
+(ff_hot_reswcs), the gain 2401 Ohm or more (ff_hot_low) and the bandwidth 194 MHz or more
+(ss_hot_low; 237 MHz at ss_cold); with four on the bandwidth is 362 MHz or more. The bandwidth
+with all eight on stays below the specification's 250 MHz at ss_hot_low and ss_cold, so that
+column will need more of the TIA's current as well, or fewer rows on at once.
+
+## Period jitter
+
+The jitter row is an estimate from `.noise`, because ngspice has no periodic noise analysis and
+its devices make no noise in a transient. `benches/jitter.py` trims a pixel at 25 fF to 100 MHz
+(the ratio code by proportion, then vref), runs one transient of the extracted pixel on its row,
+and cuts each period into the ring's fourteen events. An event is a node leaving its rest level by
+5% of its swing, and each window runs from one event to the next, so the windows fill the period.
+Six windows are slow rises, each node charged by its own starving PMOS at I_D. Five are falls
+through a trip NMOS whose gate is still rising (x1, x3, x4 and x5 with their starving NMOS, and
+detect through the detector NMOS). The reset inverter follows detect while detect still charges at
+I_D, so the reset's fall counts as part of detect's rise. The reset's rise and the electrode's
+reset run on unstarved devices and are left out (0.28 to 0.34 ns of the period).
+
+A charge error q on a node moves the next event by q/I, where I is the node's current as its
+window ends (I_D on a rise, and on a fall the final slew against the rise's). For white current
+noise S over a window t this adds S t / (2 I^2), and in general each edge's own spectrum is
+weighed by t^2 sinc^2(pi f t). The row current's noise is common to every edge, so it moves the
+whole period. We take it from one `.noise` of the probe currents summed with the weights t/I,
+averaged over the period (sinc^2(pi f T)). Both parts leave out the mean of a record of 10,000
+periods (1 - sinc^2(pi f T_rec)), so flicker noise counts from about 10 kHz up, and the two parts
+add in quadrature.
+
+The noise runs hold copies of the ring's starving PMOS, trip NMOS and starving NMOS, taken from
+`spice/ring.spice`, at the levels that their edges pass through in the transient, on the vp and
+vn lines of the schematic bias network. The pixel stays out of these runs, so the lines carry the
+ring's own six PMOS and four NMOS gates. The electrode's rise also takes the saline's noise through
+C_sen. The bench stops if the bank's rsil and rhigh make no noise in `.noise`.
+
+| Corner | I_D | Rise windows | Fall windows | Uncorrelated | Correlated | Bank's part | Period jitter |
+|---|---|---|---|---|---|---|---|
+| tt | 9.70 uA | 6.47 ns | 3.25 ns | 10.77 ps | 6.28 ps | 1.07 ps | 12.46 ps |
+| ss_cold | 10.25 uA | 6.90 ns | 2.72 ns | 10.03 ps | 6.96 ps | 1.22 ps | 12.21 ps |
+| ff_hot | 9.61 uA | 5.89 ns | 3.80 ns | 11.82 ps | 4.98 ps | 0.87 ps | 12.83 ps |
+
+These figures are the jitter bench's in the whole run of the [Results](../README.md#results) (codes 45, 61 and 35, vref
+198.7 to 201.8 mV, 99.85 to 100.42 MHz), about 1.5 CPU-minutes a corner.
+
+The estimate misses the 5 ps stretch row by about 2.5 times at every corner. The breakdown by
+edge and by device that follows comes from the bench's runs before the mirror's cascodes, whose
+totals (12.40 to 12.98 ps) were within 0.6 ps of these. At about 10 uA each slow rise alone adds 2.8 to 5.9 ps, the electrode's the most because its window is the longest
+(2.2 to 2.9 ns). The fall of x3 adds 4.1 to 5.4 ps, because its trip NMOS hangs on the slowly
+rising electrode and the fall runs on about I_D for 1.0 to 1.5 ns. With gm/I_D fixed, the white
+part of an edge goes as 1/sqrt(I_D) at a given frequency, so 5 ps would take about six times the
+row current and node capacitance, which was not tried. A breakdown of the tt noise run by device puts about half of the correlated part in
+the row diodes and the copy between them, a third in the master and its ratio outputs, an eighth
+in the OTA and 3% in the bank's resistors. Noise that a node takes after its window ends also
+moves later events a little and is not counted.
+
+## Recorded runs
+
+These runs are kept outside CI. Each has its make target, named in the table (`make recorded`
+repeats ring-sweep, ring-drift, startup-slow, rbank-tc and counter-clock). Their figures are kept in `runs/`, each
+file headed by the command that made it. The crossings run (`make crossings`) was made while the
+channel, startup and tuning decks still ran at reltol 1e-4; `make accuracy` gives how far their
+figures move at 1e-3.
+
+| Run | File | Result |
+|---|---|---|
+| Ring topology study, each candidate alone on an ideal row current, 18 fF plate, three corners | `runs/ring_study.txt` | least slope at 50 fF 466 kHz/fF with 4 fF loads (438 with 6 fF, 212 for single-threshold stages everywhere); the 110 MHz neighbour stepped to 50 fF lands at 94.8 MHz or more; TC at constant current -214 to -304 ppm/K over the nine points |
+| Victim pull through the shared saline for four electrode resets, tt | `runs/ring_pull.txt` | 1022 kHz with the chosen reset, 195 kHz with a reset starved at 8 I_D, 250 kHz with a 0.3 um reset, -2 kHz with a 0.3u/1u reset whose slope is too low |
+| Electrode resets and ring loads with the drawn plate and wiring, slope and pull at the three corners (`make ring-reset`) | `runs/ring_reset.txt` | starved resets pull 30 to 218 kHz at least slopes of 290 to 389 kHz/fF; a 0.3 um reset 27 to 62 kHz at 364; the 1 um reset 88 to 163 kHz with 2 fF MIMs (slope 399) and 269 to 438 kHz without them (slope 422); the stepped neighbour lands 6.6 to 10 MHz from the victim in every case |
+| Ring frequency and electrode swing against C_sen, 0 to 60 fF, code 45, three corners, first revised ring with 2 fF MIM loads, schematic | `runs/ring_sweep.txt` | at tt 128.5 MHz at 0 fF to 88.5 MHz at 60 fF, local slope 994 to 442 kHz/fF at this fixed bias; the electrode resets to within 7.6 mV of vss at every point and rises to 0.91 to 1.18 V; ss_cold and ff_hot in the file |
+| Ring drift at constant current (7.5 uA), three corners at 1.08 and 1.32 V, first revised ring with 2 fF MIM loads, schematic | `runs/ring_drift.txt` | -273 and -350 ppm/K at tt, -234 and -302 at ss, -352 and -429 at ff (1.08 and 1.32 V), a band of 195 ppm/K over the six points, which the mix code and the mirror's own TC centre |
+| Highest ring frequency (code 127, 0 fF) for the self-test counter, pixel extracted (`make counter-clock`) | `runs/counter_clock.txt` | 194.1 MHz at ss_cold, 228.6 MHz at tt and 1.08 V, 249.9 MHz at ff, 1.08 V and 85 C, and 302.7 MHz at ff, 1.32 V and -20 C with res bcs, the fastest; the flow's ring clock is constrained 20% above it, at 365 MHz (finding R25) |
+| Self-test at the three corners, pixel extracted (`make selftest-corners`) | `runs/selftest.txt` | counts of 41, 33 and 47 against 40.92, 33.31 and 47.00 expected from the ring on `tap` (204.6, 166.6 and 235.0 MHz) at tt, ss_cold and ff_hot, at most 0.31 count apart; `done` high and `stopped` low at each |
+| Model fault at the three corners (`make model-fault`) | `runs/model_fault.txt` | the copy widened from 4 to 4.4 um lifts the model's error to 8.52, 8.93 and 8.09% at tt, ss_cold and ff_hot (the row's limit is 2%) |
+| Column margin and TIA with 0 to 8 column sources on, without and with a column bleed, six corners, schematic (`make column-rows`) | `runs/column_rows.txt` | see 'Column for eight rows' |
+| The channel, startup, tuning and mismatch decks at reltol 1e-3 and 1e-4, every corner and sample, pixel extracted, other blocks schematic (`make accuracy`) | `runs/accuracy.txt` | rows' figures within 1.7% (tone_min at ff_hot 18.91 against 19.24 mV, tuning_high 164.7 against 166.4 MHz, startup 1.042 against 1.042 us, f0_sigma 0.527 against 0.532%); col_margin_mv at ff_hot 67 against 89 mV; 26.6 against 63.3 CPU-minutes |
+| Crosstalk bench with up to 200 cycles past each first window, three corners, pixel extracted (`make crosstalk-beat`) | `runs/crosstalk_full_beat.txt` | the step up recorded for 300 cycles moved the victim's worst 100-cycle window by 669.4, 311.3 and 531.0 kHz at tt, ss_cold and ff_hot, against 669.4, 308.3 and 529.6 kHz with CI's 60 cycles; the step down and the reference, whose slowest beats needed 10 to 31 extra cycles, ran as in CI |
+| Crosstalk bench's alone and near cases, three corners, pixel extracted (`make crosstalk-cases`) | `runs/crosstalk_cases.txt` | with the neighbour stopped, the victim's worst 100-cycle window sat 71.2, 55.7 and 41.2 kHz from the reference's windows (neighbour running at 25 fF, 20 MHz away; means 47.1, 36.3 and 38.4 kHz apart) at tt, ss_cold and ff_hot, and the reference's own windows spread over 48.1, 35.4 and 53.8 kHz; with the neighbour at the code that lands it on the victim (0.31, 0.30 and 0.12 MHz apart) the worst window moved 845, 824 and 1109 kHz |
+| Drift bench on ten fixed-seed mismatch samples, tt, 1.20 V, pixel extracted (`make drift-mismatch`) | `runs/drift_mismatch.txt` | 0.52 to 2.08% against the 3% row; the trim took codes 33 to 38, and the drift rose with the code (0.52 to 0.82% at 34, 2.08% at 38) |
+| Bank resistance and TC for every mix code, tt, ss_cold, ff_hot | `runs/rbank_tc.txt` | R0 20.00 kOhm at tt for every code, TC steps at most 122 ppm/K |
+| Start-up from a 20 us ramp at ss_cold (finding R2), first ring | `runs/startup_slow.txt` | the ring settled within 1% of its final 72.3 MHz at 19.6 us of the 20 us ramp; not run again with the revised ring |
+| Block benches at the four crossings, pixel extracted (`make crossings`) | `runs/crossings.txt` | every row of these benches holds at all four crossings: tuning 3.76 to 7.66 MHz at code 1 and 154.9 to 221.4 MHz at code 127 (154.9 at ss, 1.08 V, 85 C is the least margin of the tuning row), tone_min 20.1 to 25.6 mV, column margin 66 to 353 mV (66 mV at ff with res wcs and 85 C, against R8's 50 mV), TIA 2431 Ohm, 377 MHz and 66.9 deg at worst, bias loop 68.7 deg at worst, startup within 1.05 us in the fundamental mode |
+| Ring pairs at a 4 MHz landing on the shared saline, today's ring and three variants with a clamp and gentler resets, three corners, schematic, ideal row currents (`make ring-pair`) | `runs/ring_pair.txt` | see 'Crosstalk': today's ring locks, and the variants pull 159 to 434 kHz at least slopes of 334 to 469 kHz/fF |
+| Two abutted drawn pixels | `runs/plate_pair.txt` | Magic extracts no capacitor between the two plates across the grounded guard, so the two-pixel benches keep the kit's sidewall figure of 0.76 fF |
+
+The crossings of the specification's ranges are corners of `runs/extra.toml`: ss and ff at
+1.08 V and 85 C (`ss_hot_low`, `ff_hot_low`), ss with res bcs at -20 C (`ss_cold_resbcs`) and ff
+with res wcs at 85 C (`ff_hot_reswcs`). `make crossings` runs the shortest bench of each block
+(bias_loop, tia, tuning, startup and channel, the same decks as in CI) once at each of them, side
+by side, and writes every figure to `runs/crossings.txt`.
