@@ -8,9 +8,12 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/wicapring.toml
 EXTRA := runs/extra.toml
 BENCH ?= channel
+# the Python with KLayout's module, for the layout's PCells (the same default as CI's)
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 CORNER ?= tt
 
-.PHONY: all venv tables model test channel bench gds datasheet datasheet-plots layout-png pixel plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset ring-pair column-rows accuracy crosstalk-beat clean
+.PHONY: all venv tables model test channel bench gds datasheet datasheet-plots layout-png pixel column8 slot-ranges slot-plan plate-pair check ci recorded ring-sweep ring-drift startup-slow rbank-tc crossings ring-study ring-pull counter-clock crosstalk-cases drift-mismatch ring-reset ring-pair column-rows column8-tia-crossings accuracy crosstalk-beat clean
 
 all: tables test check
 
@@ -57,15 +60,14 @@ datasheet-plots: venv
 DATASHEET_RUN ?= the last whole run of make check
 # handed over in the environment, so that quotes or backticks in the run's name stay text
 export DATASHEET_RUN
-DATASHEET_RUNS := signoff/wicapring.toml=build/signoff/wicapring signoff/pixel.toml=build/signoff/pixel
+DATASHEET_RUNS := signoff/wicapring.toml=build/signoff/wicapring signoff/pixel.toml=build/signoff/pixel signoff/column8.toml=build/signoff/column8
 datasheet: datasheet-plots
-	for sheet in doc/datasheet.md README.md; do \
-	  $(PYTHON) tools/datasheet.py --run "$$DATASHEET_RUN" --datasheet $$sheet $(DATASHEET_RUNS) || exit 1; \
-	done
+	$(PYTHON) tools/datasheet.py --run "$$DATASHEET_RUN" --datasheet doc/datasheet.md --form full $(DATASHEET_RUNS)
+	$(PYTHON) tools/datasheet.py --run "$$DATASHEET_RUN" --datasheet README.md --form compact $(DATASHEET_RUNS)
 
-# the layout's picture in the README, doc/pixel_layout.png
+# the layout's picture in the datasheet, doc/pixel_layout.png
 layout-png: gds
-	$${PYTHON_EXE:-python3} tools/layout_png.py build/gds/pixel.gds doc/pixel_layout.png 700
+	$(PYTHON_EXE) tools/layout_png.py build/gds/pixel.gds doc/pixel_layout.png 700
 
 # the drawn pixel's configuration alone
 pixel: gds
@@ -252,6 +254,19 @@ column-rows:
 	  } >> runs/column_rows.txt; \
 	done
 
+# the eight-row column's TIA with its bleed, no source on and all eight on, at the three corners
+# and the five crossings, one run at a time; under a CPU-minute
+COLUMN8_CORNERS := tt ss_cold ff_hot ss_hot_low ff_hot_low ss_cold_resbcs ff_cold ff_hot_reswcs
+column8-tia-crossings:
+	set -e; for corner in $(COLUMN8_CORNERS); do \
+	  signoff sim $(EXTRA) column8_tia --corner $$corner --out build/signoff/column8_tia.$$corner > /dev/null; \
+	done
+	set -e; { for corner in $(COLUMN8_CORNERS); do \
+	  echo "# signoff sim $(EXTRA) column8_tia --corner $$corner, schematic"; \
+	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/column8_tia.$$corner/spec/column8_tia/$$corner/run.log; \
+	done; } > runs/column8_tia.txt.new
+	mv runs/column8_tia.txt.new runs/column8_tia.txt
+
 # the drift bench on ten fixed-seed mismatch samples at tt and 1.20 V
 drift-mismatch: gds
 	signoff sim $(EXTRA) drift_mismatch --corner tt --samples 10 --out build/signoff/drift_mismatch > /dev/null
@@ -259,6 +274,27 @@ drift-mismatch: gds
 	  for folder in build/signoff/drift_mismatch/spec/drift_mismatch/*/; do \
 	    grep -E '^drift_pct = ' $$folder/command.log | sed "s/^/$$(basename $$folder) /"; \
 	  done; } > runs/drift_mismatch.txt
+
+# one row's frequency at 0, 25 and 50 fF over a grid of ratio codes, at the three corners, for the
+# eight-row slot plan; about 40 CPU-minutes
+slot-ranges: gds
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(EXTRA) slot_ranges --corner $$corner --out build/signoff/slot_ranges.$$corner > /dev/null & \
+	done; wait
+	set -e; { for corner in tt ss_cold ff_hot; do \
+	  echo "# signoff sim $(EXTRA) slot_ranges --corner $$corner, pixel extracted"; \
+	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' build/signoff/slot_ranges.$$corner/spec/slot_ranges/$$corner/command.log; \
+	done; } > runs/slot_ranges.txt.new
+	mv runs/slot_ranges.txt.new runs/slot_ranges.txt
+
+# the eight-row slot plan of wicapring/slots.py judged on those ranges, with its dead zones
+slot-plan: venv
+	{ echo "# $(PYTHON) tools/slot_plan.py, from runs/slot_ranges.txt"; $(PYTHON) tools/slot_plan.py; } > runs/slot_plan.txt.new
+	mv runs/slot_plan.txt.new runs/slot_plan.txt
+
+# the eight-row column's configuration alone
+column8: gds
+	signoff run signoff/column8.toml
 
 clean:
 	rm -rf build spec
@@ -295,3 +331,13 @@ model-fault: gds model
 	      | sed "s/^/$$corner /"; \
 	  done; } > runs/model_fault.txt
 
+# finding R36: the two-row channel at ss_hot_low with row 0 at 37 fF and row 1 at 12 fF, where row 0's
+# second harmonic lies 1.6 MHz from row 1's tone, and the analysis on its record; about 10 CPU-minutes
+.PHONY: channel-r36
+channel-r36: gds
+	signoff sim $(EXTRA) channel --corner ss_hot_low_r36 --out build/signoff/channel_r36 > /dev/null
+	{ echo "# signoff sim $(EXTRA) channel --corner ss_hot_low_r36 (ss, 1.08 V, 85 C, c0 = 37 fF, c1 = 12 fF), pixel extracted"; \
+	  cat build/signoff/channel_r36/spec/channel/ss_hot_low_r36/run.log build/signoff/channel_r36/spec/channel/ss_hot_low_r36/post.log \
+	    | grep -E '^[A-Za-z_][A-Za-z0-9_]* = '; \
+	} > runs/channel_r36.txt.new
+	mv runs/channel_r36.txt.new runs/channel_r36.txt

@@ -5,7 +5,9 @@ The plan of the channel was reviewed before any design work by reviewers who had
 working concrete cases through it. A second review of the plan added four cases (S1 to S4), and
 the review of the first channel and of the revised ring's plan added R12 to R23. The review of
 the drawn pixel and the corners added R24 to R28, the review of the plan for the model, the
-counter and the crosstalk bench added R29 to R33, and a trial as a new user added R34. This table
+counter and the crosstalk bench added R29 to R33, and a trial as a new user added R34. The review
+of the built specification added R35 to R37, and the review of the plan beyond it (the eight-row
+column, the phased mode, more blocks drawn) R38 to R42. This table
 keeps each failing case, its severity, what was changed, and the bench or run that covers it
 now. "Not built yet" names the part that will cover it, and that part stands in
 ``signoff/pending``.
@@ -288,8 +290,8 @@ now. "Not built yet" names the part that will cover it, and that part stands in
        tuning and mismatch decks now run at reltol 1e-3, where their rows' figures moved by at most 1.7%
        (a ring's frequency by 0.3%), and the channel deck on one thread; two whole runs then took
        1910 and 1773 s on 223 and 209 CPU-minutes.
-     - CI wall time and each bench's CPU minutes in the README (section 'CI time'); ``make
-       accuracy`` (``runs/accuracy.txt``)
+     - CI wall time and each bench's CPU minutes in the verification document (section 'CI time');
+       ``make accuracy`` (``runs/accuracy.txt``)
    * - R30
      - A change of C_sen within 1 fF needs the model's error to stay put between two states, and
        a held pixel moves when its neighbour steps.
@@ -332,3 +334,77 @@ now. "Not built yet" names the part that will cover it, and that part stands in
      - Every make target builds what it needs first: the pinned environment, the GDS and the
        compiled model. The README's commands are make targets, and ``.ci/run`` calls the same.
      - The README's two commands in a fresh clone with an empty HOME
+   * - R35
+     - At ss_cold one mix code of the bias_loop bench found its operating point only through
+       ngspice's transient fallback ("check nodes xbank.b8 and xbank.n11"), and nothing in the
+       bench showed that the loop sat at its point.
+     - moderate
+     - From all nodes at zero, Newton ran the loop away past 60 kV, where the kit's poly resistors
+       pinch off and the bank's resistor-only nodes lose every conductance. The bench now sets
+       nodesets near the loop's point (top, gate, the row lines, the mirror's master and its off
+       legs), runs each code's operating point before its AC, and prints each code's loop error
+       (top less vref). The bank's cell is unchanged.
+     - ``bias_loop_error`` (``bias_loop.loop_error_mv``, at most 1 mV, every corner): 0.28, 0.35
+       and 0.18 mV at tt, ss_cold and ff_hot, every code by plain Newton
+   * - R36
+     - At ss, 1.08 V, 85 C with row 0 at 37 fF and row 1 at 12 fF the analysis stopped on row 0's
+       second harmonic 1.6 MHz from row 1's tone, though the tone it had found was right.
+     - serious
+     - Each tone is fitted jointly with every other row's fundamental and harmonics, and the
+       separation rule is 2/T (two bins), where two sines correlate by 0.20 under the window.
+     - ``tests/test_analysis.py`` (a harmonic at 1.5/T, 2.5/T and 4/T with the tone weaker and
+       stronger, the threshold at 2/T +- 0.1/T, neighbouring tones 2.5/T apart); ``make
+       channel-r36`` (``runs/channel_r36.txt``): both rows read, tones within 6.3 kHz of their rings
+   * - R37
+     - The locked crosstalk row cited its three attempts by title, where signoff takes records,
+       so it reported "there is no file" and the pending row blamed the tool.
+     - minor
+     - The lock names the three records (``runs/ring_pull.txt``, ``runs/ring_reset.txt``,
+       ``runs/ring_pair.txt``), and the pending row is a plain measured miss, out of reach.
+     - signoff's lock check; ``crosstalk`` noted as out of reach in every whole run
+   * - R38
+     - An eight-row slot plan at a ratio of 1.35 leaves no gap between neighbouring ranges, and
+       1.35^2 sits 9% below 2, so a lower row's second harmonic lands on a row two slots up at a
+       bare 25 fF baseline and the analysis stops on the baseline itself.
+     - serious
+     - The plan is built from each row's measured range (one row, pixel extracted, nine codes at 0,
+       25 and 50 fF, three corners) and the analysis's own rule: at the 25 fF baseline every tone
+       clears every other row's counted band and every lower row's harmonic by 2/T plus half a
+       code step on each side, at every corner. The eight slots lie within one octave (codes 51
+       to 127), so no harmonic reaches a tone at the baseline; counts tell the overlapping ranges
+       apart, column neighbours are never frequency neighbours, and the record is 0.85 us. The
+       dead zones are tabled in the datasheet.
+     - ``make slot-ranges`` (``runs/slot_ranges.txt``), ``make slot-plan`` (``runs/slot_plan.txt``),
+       ``tests/test_slot_plan.py``; ``column8_rows_found``, ``column8_tone`` and
+       ``column8_tone_error`` on the eight-row record at tt
+   * - R39
+     - With one pixel in four running, no array arrangement keeps running pixels 200 um apart.
+     - serious
+     - The phased mode, which follows the eight-row column, chooses the array's rule.
+     - The phased mode (array neighbour run, datasheet)
+   * - R40
+     - The square law of the pull covers only the mean shift; the worst window also holds a beat
+       term that goes with the first power of the coupling.
+     - moderate
+     - The phased mode, which follows the eight-row column, measures it with its own crosstalk bench.
+     - The phased mode (``crosstalk_phased`` at every corner)
+   * - R41
+     - The TIA bench ran its AC with no column current, where the bandwidth is highest, so a TIA
+       for eight rows could pass its rows while the eight-row column missed 250 MHz.
+     - serious
+     - The TIA was revised for eight sources (a 400u/0.5u load at 1.1 mA with a bypassed bias line,
+       a 48u/0.13u input at 1.2 mA, 11 squares of rppd) with a column bleed of about 80 uA for
+       the eight-row column. The ``tia`` bench judges the TIA with no current and with two
+       sources' 40 uA and prints the worse; the ``column8_tia`` bench does the same with no source
+       and all eight on, with the bleed.
+     - ``tia_gain``, ``tia_bandwidth``, ``tia_phase_margin`` (worse of idle and two sources);
+       ``column8_margin`` and ``column8_tia_*`` at every corner; ``make column8-tia-crossings``
+       (``runs/column8_tia.txt``, eight corners) and ``make crossings``
+   * - R42
+     - The CI budget: the phased crosstalk and the eight-row record would take CI to 42 to 55
+       minutes against 45.
+     - serious
+     - The eight-row record's transient was measured before it joined CI (15.5 CPU-minutes with a
+       1 us record, 13 to 14 with the 0.85 us record that CI runs), and the README's CPU table
+       gives each bench's share of the whole run. The phased crosstalk comes with the phased mode.
+     - CI wall time and CPU table in the verification document

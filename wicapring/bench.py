@@ -51,6 +51,7 @@ class Environment:
         self.corner = environ.get("SIGNOFF_CORNER", "")
         self.pdk = Path(environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
         self.runs = 0
+        self.levels = LEVELS
         self.started = False
         self.count = threading.Lock()
 
@@ -73,7 +74,7 @@ class Environment:
             self.runs += 1
         deck = self.folder / f"{name}.sp"
         includes = [f".include {self.header}", f".include {self.netlist}"]
-        includes += [f".include {ROOT / level}" for level in LEVELS]
+        includes += [f".include {ROOT / level}" for level in self.levels]
         deck.write_text(f"* {name}\n" + "\n".join(includes) + "\n" + body.strip() + "\n.end\n")
         log = self.folder / f"{name}.log"
         # No time-out here: the bench's own limit in the sign-off configuration ends a run that hangs.

@@ -36,7 +36,8 @@ trimmed at 27 C stays within 3% of its frequency from -20 to 85 C without any fu
 | `mirror_bank` | 48-unit PMOS master at vref/R0, binary outputs of code/48 with low-voltage cascodes, the row's vp and vn diodes |
 | `ring` | Five-stage current-starved ring, one node on the electrode, NAND enable, buffer and tri-state self-test tap |
 | `colsrc` | 20 uA cascode source steered between the column and vdd by the ring's output |
-| `tia` | NMOS common-source TIA with an rppd feedback resistor, and the ibias master |
+| `tia` | NMOS common-source TIA with an rppd feedback resistor, and the ibias master; sized for eight column sources |
+| `colbleed` | About 80 uA from vdd into the eight-row column, so that its excursion stays centred |
 | `edge_counter` | SystemVerilog self-test counter on the tap line, divide-by-4 prescaler, 16-bit count |
 
 ## Pins
@@ -53,7 +54,7 @@ trimmed at 27 C stays within 3% of its frequency from -20 to 85 C without any fu
 | ratio0_[6:0], ratio1_[6:0] | digital | in | 1 to 127 | Mirror ratio, row current = code/48 x vref/R0, trimmed per die |
 | electrode0, electrode1 | analog | inout | 0 to 50 fF to the saline | Electrode plates (40 um TopMetal2 under the passivation) |
 | tap | digital | out | 0 to vdd, up to 303 MHz | Self-test line, into `edge_counter` |
-| out | analog | out | 0.49 to 0.75 V | TIA output, into 250 fF; its DC level rises by about 50 mV for each column source on |
+| out | analog | out | 0.51 to 0.77 V (two rows), 0.26 to 0.84 V (eight rows) | TIA output, into 250 fF; its DC level rises by about 53 mV for each column source on, and the eight-row column's bleed sets it about 215 mV lower |
 
 ## Operating conditions
 
@@ -178,6 +179,113 @@ The channel's codes put row 0 at 74.7 MHz and row 1 at 93.6 MHz (channel bench, 
 that bring them closest (0 fF on row 0, 50 fF on row 1) at tt. The analysis document gives the slot
 plan at the three corners with the rows' harmonics ([Slot plan](analysis.md#slot-plan)).
 
+## Eight-row column
+
+`column8` puts eight rows on one column at the 50 um pitch, each with its own bias network and
+pixel, with one TIA, the 1 pF column, the 40 fF self-test line and a column bleed (`colbleed`, about
+80 uA from vdd into the column). Its pins are those of the two-row channel with `en[7:0]`,
+`sel[7:0]`, `mix_r[4:0]`, `ratio_r[6:0]` and `electrode[7:0]`. Every row runs at once, each at its
+slot code with `MIX_NOM`, and one record of the TIA output holds all eight tones. The rows' ranges
+overlap, so each row's count (the self-test counter's figure, one row at a time on `tap`) tells
+the analysis which tone is whose.
+
+The TIA is judged with no source on and with all eight on, with the bleed, at every corner
+(`column8_tia` bench). A stopped ring holds its column source steered to vdd, so the column
+carries only the running rows.
+
+### Slot plan
+
+The codes come from each row's measured range (`make slot-ranges`: one row, the pixel extracted,
+nine codes from 16 to 127 at 0, 25 and 50 fF, three corners) and the analysis's own rule
+(`make slot-plan`, `runs/slot_plan.txt`). At the bare 25 fF baseline every tone clears every other
+row's counted band (its count within 1%) and every lower row's harmonic by 2/T (2.35 MHz in the
+0.85 us record) plus half a code step on each side, at every corner: by 6.27, 4.90 and 6.82 MHz at
+tt, ss_cold and ff_hot. The eight slots lie within one octave at 25 fF, so no row's harmonic
+reaches another row's tone at the baseline. The slots from low to high go to rows 0, 2, 4, 6, 1,
+3, 5 and 7, so rows that are neighbours on the column are never neighbours in frequency.
+
+| Corner | Row | Code | Range (MHz, 50 to 0 fF) | Ratio | 2nd | 3rd | 4th |
+| tt | 0 | 51 | 95.5 to 128.6 | 1.347 | 190.9 to 257.2 | 286.4 to 385.8 | 381.8 to 514.4 |
+| tt | 2 | 59 | 106.6 to 143.2 | 1.343 | 213.3 to 286.3 | 319.9 to 429.5 | 426.6 to 572.7 |
+| tt | 4 | 68 | 118.5 to 158.4 | 1.336 | 237.1 to 316.8 | 355.6 to 475.2 | 474.2 to 633.6 |
+| tt | 6 | 78 | 131.3 to 174.6 | 1.330 | 262.5 to 349.1 | 393.8 to 523.7 | 525.0 to 698.3 |
+| tt | 1 | 89 | 144.2 to 190.5 | 1.321 | 288.5 to 380.9 | 432.7 to 571.4 | 576.9 to 761.9 |
+| tt | 3 | 100 | 156.8 to 205.7 | 1.312 | 313.5 to 411.4 | 470.3 to 617.1 | 627.0 to 822.8 |
+| tt | 5 | 113 | 170.2 to 221.2 | 1.299 | 340.5 to 442.4 | 510.7 to 663.6 | 680.9 to 884.8 |
+| tt | 7 | 127 | 184.2 to 237.1 | 1.287 | 368.4 to 474.2 | 552.6 to 711.3 | 736.8 to 948.4 |
+| ss_cold | 0 | 51 | 76.3 to 104.9 | 1.376 | 152.6 to 209.9 | 228.9 to 314.8 | 305.2 to 419.8 |
+| ss_cold | 2 | 59 | 85.6 to 117.3 | 1.371 | 171.2 to 234.7 | 256.8 to 352.0 | 342.4 to 469.3 |
+| ss_cold | 4 | 68 | 95.4 to 130.1 | 1.364 | 190.8 to 260.2 | 286.2 to 390.3 | 381.6 to 520.4 |
+| ss_cold | 6 | 78 | 105.9 to 143.7 | 1.356 | 211.8 to 287.3 | 317.8 to 431.0 | 423.7 to 574.7 |
+| ss_cold | 1 | 89 | 116.4 to 156.8 | 1.347 | 232.8 to 313.5 | 349.2 to 470.3 | 465.6 to 627.0 |
+| ss_cold | 3 | 100 | 126.5 to 169.3 | 1.338 | 253.0 to 338.6 | 379.5 to 507.9 | 506.0 to 677.2 |
+| ss_cold | 5 | 113 | 137.1 to 181.7 | 1.325 | 274.2 to 363.3 | 411.3 to 545.0 | 548.4 to 726.7 |
+| ss_cold | 7 | 127 | 148.1 to 194.3 | 1.312 | 296.2 to 388.7 | 444.3 to 583.0 | 592.4 to 777.3 |
+| ff_hot | 0 | 51 | 116.6 to 153.0 | 1.312 | 233.2 to 305.9 | 349.7 to 458.9 | 466.3 to 611.9 |
+| ff_hot | 2 | 59 | 129.3 to 169.1 | 1.308 | 258.6 to 338.3 | 388.0 to 507.4 | 517.3 to 676.5 |
+| ff_hot | 4 | 68 | 142.8 to 185.8 | 1.301 | 285.5 to 371.6 | 428.3 to 557.4 | 571.0 to 743.2 |
+| ff_hot | 6 | 78 | 157.0 to 203.4 | 1.295 | 314.1 to 406.7 | 471.1 to 610.1 | 628.1 to 813.5 |
+| ff_hot | 1 | 89 | 171.4 to 220.3 | 1.285 | 342.9 to 440.7 | 514.3 to 661.0 | 685.8 to 881.4 |
+| ff_hot | 3 | 100 | 185.3 to 236.5 | 1.277 | 370.6 to 473.0 | 555.8 to 709.5 | 741.1 to 946.0 |
+| ff_hot | 5 | 113 | 199.9 to 252.6 | 1.264 | 399.8 to 505.1 | 599.6 to 757.7 | 799.5 to 1010.3 |
+| ff_hot | 7 | 127 | 214.9 to 268.9 | 1.251 | 429.8 to 537.9 | 644.7 to 806.8 | 859.6 to 1075.7 |
+| Lower row | Harmonic | Other row | tt | ss_cold | ff_hot |
+
+Ranges in MHz from 50 fF to 0 fF, with the second to fourth harmonics of each range.
+
+### Dead zones
+
+Over 0 to 50 fF the ranges overlap, and the analysis stops where two tones meet. A lower row's
+second harmonic reaches the top rows' ranges only when that row sits high in C_sen and the other
+low. The table gives, for each such pair, the lower row's C_sen and the other row's C_sen (fF)
+between which the harmonic comes within 2/T of the other row's tone; the stop itself lies on a
+narrow band inside those ranges, where the two frequencies meet.
+
+| Lower row | Harmonic | Other row | tt | ss_cold | ff_hot |
+| 0 | 2 | 1 | 48.0 to 50.0 / 0.0 to 1.2 | 42.2 to 50.0 / 0.0 to 5.5 | none |
+| 0 | 2 | 3 | 33.0 to 50.0 / 0.0 to 12.8 | 29.0 to 50.0 / 0.0 to 17.2 | 44.5 to 50.0 / 0.0 to 3.5 |
+| 0 | 2 | 5 | 20.5 to 50.0 / 0.0 to 26.2 | 18.0 to 50.0 / 0.0 to 30.2 | 30.5 to 50.0 / 0.0 to 14.8 |
+| 0 | 2 | 7 | 10.0 to 50.0 / 0.0 to 43.2 | 8.5 to 50.0 / 0.0 to 46.2 | 19.0 to 50.0 / 0.0 to 28.8 |
+| 2 | 2 | 3 | none | 49.5 to 50.0 / 0.0 to 0.2 | none |
+| 2 | 2 | 5 | 40.2 to 50.0 / 0.0 to 6.8 | 36.5 to 50.0 / 0.0 to 10.2 | none |
+| 2 | 2 | 7 | 27.2 to 50.0 / 0.0 to 18.8 | 25.2 to 50.0 / 0.0 to 22.0 | 39.0 to 50.0 / 0.0 to 7.5 |
+| 4 | 2 | 7 | 48.0 to 50.0 / 0.0 to 1.2 | 44.0 to 50.0 / 0.0 to 4.2 | none |
+
+Two rows whose ranges overlap stop the analysis where their tones come within their counted
+bands plus 2/T of each other, which any two rows up to three slots apart can do (each pair's
+ranges are in `runs/slot_plan.txt`). With every row's C_sen drawn evenly over 0 to 50 fF, 89.8,
+92.5 and 89.4% of patterns hold at least one such meeting at tt, ss_cold and ff_hot, mostly of
+fundamentals. Counts closer than 1% and a longer record narrow the zones (counts within 0.2% and a
+4 us record still stop 39% of such patterns, from the same tool), so a stopped record is repeated
+at other codes, with fewer rows enabled, or longer. A biosensor's cells change C_sen by a few fF
+from a known baseline, and the 25 fF baseline clears at every corner.
+
+### Record
+
+At tt, all eight rows at their codes with electrodes at 0, 40, 5, 15, 50, 10, 10 and 10 fF (rows 0
+to 7; a pattern from `tools/slot_plan.py --pattern` that clears the rule at every corner), a
+0.85 us record after 0.15 us of settling:
+
+| Row | Code | C_sen (fF) | Ring (MHz) | Tone (MHz) | Tone (mV) | Tone against ring (ppm) |
+|---|---|---|---|---|---|---|
+| 0 | 51 | 0 | 128.673 | 128.675 | 25.40 | 13 |
+| 1 | 89 | 40 | 150.450 | 150.464 | 22.98 | 95 |
+| 2 | 59 | 5 | 137.710 | 137.704 | 25.07 | 45 |
+| 3 | 100 | 15 | 185.413 | 185.411 | 25.80 | 8 |
+| 4 | 68 | 50 | 118.449 | 118.434 | 20.95 | 126 |
+| 5 | 113 | 10 | 206.289 | 206.328 | 26.84 | 186 |
+| 6 | 78 | 10 | 162.043 | 162.009 | 25.47 | 212 |
+| 7 | 127 | 10 | 220.846 | 220.851 | 27.17 | 21 |
+
+All eight rows were found, the smallest tone was 20.95 mV and the largest difference between a
+tone and its ring's mean frequency over the record was 212 ppm, against 400 ppm, which is 0.1 fF at
+the specification's least slope (400 kHz/fF at 100 MHz). The difference comes from the rings
+themselves rather than from the analysis: they pull each other through the shared supply, bias
+and column, and each ring's frequency moves by 85 to 780 ppm between quarters of a 1 us record,
+which a windowed fit and a plain count weigh differently. The column took 3.20 mW with every row
+running. Figures from `signoff sim signoff/column8.toml column8 --corner tt`, pixel extracted,
+other blocks schematic.
+
 ## Self-test
 
 `edge_counter` counts the selected row's ring on `tap` over a window of `clk` cycles:
@@ -222,9 +330,9 @@ model_error row).
   adjacent rows' slots well apart, or read adjacent rows in alternate records.
 - Period jitter, estimated from `.noise`, is about 12 to 13 ps at 100 MHz against the stretch
   target of 5 ps.
-- The column carries two rows. An eight-row column needs a column bleed of about four rows'
-  current and more headroom at the TIA's load at 1.08 V (`make column-rows`, described in the
-  verification document, [Column for eight rows](verification.md#column-for-eight-rows)).
+- In the eight-row column every row runs at once, and two rows' tones can meet over 0 to 50 fF
+  (see 'Dead zones'). The crosstalk between rows that run side by side is the specification's
+  crosstalk row.
 - Each row's slots hold other rows' harmonics at some corners and capacitances, and a record
   whose harmonic lands within 2/T of another row's tone is refused, not answered. Repeat it at
   other codes or with a longer record.

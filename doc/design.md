@@ -14,12 +14,17 @@ buffered detector, so the electrode's series resistance costs slope on one edge 
 | `mirror_bank` | `spice/mirror_bank.spice` | Pass NMOS, 48-unit PMOS master at I_ref = vref/R0, binary outputs of code/48 I_ref, low-voltage cascodes on the master and every output so that the ratio holds over the supply, `vn` row diode, cascoded copy into the `vp` diode, MIM decoupling |
 | `ring` | `spice/ring.spice` | Five stages, each a starving PMOS at I_D against a trip NMOS (W/L 1) onto a 4 I_D starving NMOS, with a NAND enable in stage 1; the sensed stage resets the electrode to vss through a detector and inverter; the other four nodes carry only their drawn wiring (3 to 6 fF); buffer and tri-state self-test tap |
 | `colsrc` | `spice/colsrc.spice` | 20 uA cascode NMOS source steered between the column and a dump to vdd |
-| `tia` | `spice/tia.spice` | Current-biased NMOS common-source TIA with an rppd feedback resistor, and the `ibias` master diode |
+| `tia` | `spice/tia.spice` | Current-biased NMOS common-source TIA (48u/0.13u input at 1.2 mA, 400u/0.5u PMOS load with a bypassed bias line) with an 11-square rppd feedback resistor, and the `ibias` master diode; sized for eight column sources |
+| `colbleed` | `spice/colbleed.spice` | About 80 uA from vdd into the column of eight rows, a 7.5x PMOS copy of an ibias copy, so that the column's excursion stays centred on the TIA's operating point |
 | `edge_counter` | `rtl/edge_counter.sv`, `rtl/synchroniser.sv` | Self-test counter on the `tap` line: divide-by-4 prescaler in the ring's domain, 16-bit count over a window of `clk` cycles, timeout that raises `stopped` |
 | pixel model | `model/wicapring_pixel.va` | Static Verilog-A model of the ring's frequency against C_sen, supply and temperature, compiled by OpenVAF |
 
 `spice/bias.spice`, `spice/pixel.spice` and `spice/wicapring.spice` instantiate the leaves for
-one row's bias, one pixel and the two-row column. The `ibias` pin lands on the master diode in
+one row's bias, one pixel and the two-row column. `spice/column8.spice` holds the eight-row
+column's two levels, `column8_row` (a row's bias network and its pixel) and `column8` (the TIA,
+the bleed and the column's wire loads). ngspice keeps at most 100 ports a subcircuit, so the
+column's 126 pins stay at the netlist that places its eight rows and its column
+(`benches/column8.py`). The `ibias` pin lands on the master diode in
 `tia`, and its gate line is distributed to every OTA tail and column source.
 
 ## Ports of `wicapring`
@@ -36,6 +41,9 @@ one row's bias, one pixel and the two-row column. The `ibias` pin lands on the m
 | electrode0, electrode1 | analog | Electrode plates |
 | tap | out | Self-test line to the edge counter |
 | out | out | TIA output, into 250 fF |
+
+The eight-row column has the same pins with `en[7:0]`, `sel[7:0]`, `mix_r[4:0]`, `ratio_r[6:0]`
+and `electrode[7:0]` for r = 0 to 7.
 
 ## Resistor mix and trim
 

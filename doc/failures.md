@@ -427,3 +427,57 @@ used. The uncorrelated total moved only between 10.5 and 10.9 ps for thresholds 
 
 **Probe loading.** Copies of the ring's devices beside the pixel would double the gate load on vp
 and vn, so the pixel is left out of the noise runs.
+
+## Bias loop
+
+**The loop's point from the transient fallback (finding R35).** At ss_cold one mix code of the
+bias_loop bench found its operating point only after gmin and source stepping failed, and every
+code at every corner needed gmin stepping. From all nodes at zero, Newton ran the loop away past
+60 kV, where the kit's poly resistors pinch off, and the bank's resistor-only nodes (b8, n11) went
+singular. The bench now sets nodesets near the loop's point and prints each code's loop error,
+and every code converges by plain Newton at the three corners.
+
+## Eight-row column
+
+**TIA load out of headroom with eight rows on.** The 140u/1u load at 715 uA had 0.26 V across it
+against a 0.26 V saturation voltage at ss_hot_low, so the bandwidth fell to 177 MHz even with an
+80 uA bleed. A 400u/0.5u load at 1.1 mA saturates near 0.2 V.
+
+**A short wide load damped the loop through pbias.** Its gate-drain capacitance put the output on
+pbias, which gave 207 MHz at ss_hot_low with eight on. A 6.7 pF MOS bypass on pbias fixed it; an
+ideal 100 pF took the phase margin down to 54 deg, so the bypass is sized between the two.
+
+**Input device near triode with the bleed and no source on.** At ff_hot_reswcs the output sat at
+0.23 to 0.26 V against the input's 0.22 V saturation voltage, and the bandwidth was 255 to
+281 MHz. More input current (1.2 mA), Rf at 11 squares and a bleed kept under 90 uA at 1.32 V
+fixed it.
+
+**Bleed copy high at 1.32 V.** The bleed's NMOS copy has its drain on the PMOS diode, which follows
+vdd, so it read 11.4 uA against the master's 10 uA at ff_cold and the bleed went from 78 to
+92 uA. The ratio is 7.5, which keeps 75 to 89 uA inside the 60 to 95 uA over which the TIA holds
+300 MHz.
+
+**Longer input device.** At L = 0.18 and 0.25 um, narrowed to hold the column's DC, the input lost
+gm and bandwidth (267 and 221 MHz at ff_hot_reswcs, no source on), so L stays at 0.13 um.
+
+**A string test in a .control `if`.** `if $case eq loaded` is read as a vector name, so both cases
+of the TIA bench ran the same state. The loop now counts with a number and sets the label from it.
+
+**ngspice drops ports past the hundredth.** The first `column8` subcircuit had all 126 of the
+column's pins. ngspice keeps at most 100 ports a subcircuit and left the rest unconnected without
+an error, so every row ran without a supply (0.012 mW over the record, no ring running). The
+column's netlist now places eight `column8_row` cells and one `column8` cell, each well under the
+limit.
+
+## Analysis, joint fit
+
+**Neighbouring tones converged slowly.** With two fixed refit passes, a 5 mV tone 2.5/T below a
+20 mV one was still 3.3 kHz off, because each first fit held the other tone at a biased value. The
+passes now repeat until no tone moves by 1e-5 bin, at most 20.
+
+**Band check too early.** On narrow counted bands, a tone's first fit, with its neighbour not yet
+in the fit, fell outside a band of +-1.5 kHz and stopped as "no tone". The band check now runs
+after the final passes.
+
+**A truncated record that stopped failing.** Under 2/T a 150 ns record separates 13.3 MHz, which is
+enough for the test's 19.7 MHz gap, so the truncated-record case is cut to 80 ns.

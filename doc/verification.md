@@ -133,23 +133,69 @@ as they are. Levers outside the pixel, none simulated here: a lower shared
 solution resistance (a grounded counter electrode exposed between pixels), adjacent rows kept at
 least about 16 MHz apart, or adjacent rows read in alternate records.
 
-## Column for eight rows
+## Eight-row column
 
-The specification's later work is an eight-row column with a bias network per row. Its DC margin
-is a recorded run: `make column-rows` (`benches/extra/column_rows.sp`, `runs/column_rows.txt`)
-puts the TIA and eight column sources (schematics) on the 1 pF column, holds a ninth source's column at a slow
-ramp to find where it leaves saturation, and turns 0 to 8 sources on at once, at tt, ss_cold,
-ff_hot and the crossings ss_hot_low, ff_hot_low and ff_hot_reswcs. Each source adds 20 uA to the
-TIA's load and lowers the column's headroom. With the two rows of today the margin is 83 mV at
-worst (ff_hot_reswcs). With all eight on it falls to 42 mV at worst (ff_hot_reswcs), below finding
-R8's 50 mV, the TIA's bandwidth to 60 MHz (ss_hot_low) and its gain to 1501 Ohm (ss_cold). The
-change that the eight-row column needs is a column bleed: a PMOS of 16u/1u from vdd into the
-column, its gate on the TIA's bias line, which supplies about 80 uA, four rows' current, so that
-the TIA's load no longer carries it. With the bleed and all eight on, the margin is 73 mV or more
-(ff_hot_reswcs), the gain 2401 Ohm or more (ff_hot_low) and the bandwidth 194 MHz or more
-(ss_hot_low; 237 MHz at ss_cold); with four on the bandwidth is 362 MHz or more. The bandwidth
-with all eight on stays below the specification's 250 MHz at ss_hot_low and ss_cold, so that
-column will need more of the TIA's current as well, or fewer rows on at once.
+The eight-row column is judged by `signoff run signoff/column8.toml` (kind models, with limits of
+the project's own in `signoff/column8.limits.toml`, which are never eased once set). Its rows:
+
+- `column8_margin`, `column8_tia_gain`, `column8_tia_bandwidth`, `column8_tia_phase_margin` at
+  tt, ss_cold and ff_hot, from `benches/column8_tia.sp`: eight column sources (schematics, their
+  gates static), the bleed, the TIA, the 1 pF column and the 250 fF load, with a spare source on
+  its own swept column for the stack's saturation voltage. The margin is taken with all eight on,
+  the column's lowest point, and each TIA figure is the worse of no source on and all eight on
+  (finding R41). The phase margin is the two-port return ratio of a copy of the whole column.
+- `column8_rows_found`, `column8_tone`, `column8_tone_error` and `column8_power` at tt, from
+  `benches/column8.py`: all eight rows with their bias networks and the extracted pixel at their
+  slot codes, the electrodes at a fixed pattern, one record of the TIA output through the
+  project's analysis with each ring's own frequency as its count.
+
+The TIA was revised for the eight sources. The recorded column run of the first TIA
+(`make column-rows`, `runs/column_rows.txt`) gave with all eight on a margin of 42 mV, 1501 Ohm at
+ss_cold and 60 MHz at ss_hot_low, and a column bleed of 80 uA left 194 MHz. With all eight on the
+output rises by about 0.42 V, which took the PMOS load out of saturation at 1.08 V; with the bleed
+and no source on the output falls by about 0.2 V, which took the input device near triode at
+ff_hot_reswcs. The revised TIA has a 400u/0.5u load at 1.1 mA, whose saturation voltage is about
+0.2 V, with its bias line bypassed by 6.7 pF of gate, a 48u/0.13u input at 1.2 mA and 11 squares of
+rppd. The bleed is a 7.5x PMOS copy of an ibias copy, 75 to 89 uA over the supply, inside the 60
+to 95 uA over which the TIA keeps 300 MHz. `make column8-tia-crossings` (`runs/column8_tia.txt`)
+runs the column8_tia bench at the three corners and the five crossings:
+
+| Corner | Margin (mV) | Gain, idle / eight on (Ohm) | Bandwidth (MHz) | Phase margin (deg) | TIA and bleed (mW) |
+|---|---|---|---|---|---|
+| tt | 242 | 2600 / 2617 | 460 / 425 | 72.5 / 69.5 | 1.50 |
+| ss_cold | 362 | 2876 / 2821 | 458 / 391 | 68.9 / 72.7 | 1.22 |
+| ff_hot | 102 | 2310 / 2372 | 438 / 443 | 78.2 / 70.0 | 1.78 |
+| ss_hot_low | 220 | 2867 / 2828 | 406 / 352 | 73.3 / 74.9 | 1.26 |
+| ff_hot_low | 114 | 2307 / 2344 | 433 / 414 | 77.3 / 72.2 | 1.36 |
+| ss_cold_resbcs | 364 | 2355 / 2321 | 525 / 466 | 66.0 / 68.5 | 1.22 |
+| ff_cold | 241 | 2343 / 2370 | 523 / 489 | 71.5 / 67.4 | 1.80 |
+| ff_hot_reswcs | 99 | 2777 / 2907 | 329 / 387 | 85.7 / 71.8 | 1.79 |
+
+The specification's TIA rows are judged the same way on the two-row channel's current (no source,
+and two sources' 40 uA on the column), without the bleed, and the crossings run again with the
+revised TIA (`make crossings`, `runs/crossings.txt`): 2345 Ohm, 419 MHz and 63.1 deg at worst, a
+column margin of 91 mV (ff_hot_reswcs) and tones of 19.6 mV or more.
+
+The slot plan (`wicapring/slots.py`) is judged by `tools/slot_plan.py` on each row's measured
+range, and the datasheet gives its codes, ranges, harmonics and dead zones ('Eight-row column').
+The record's length follows from the plan: at the record's pattern the closest tone and band are
+4.2 MHz apart at worst (ss_cold) after half a code step on each side, so the analysis needs a
+record of 2/g = 0.48 us, and the 0.85 us record holds that with room.
+
+At tt the record bench found all eight rows, with the smallest tone at 20.95 mV, the largest
+difference between a tone and its ring's mean frequency over the record at 212 ppm (row 6 at
+162.0 MHz) against the row's 400 ppm, and 3.20 mW for the column with every row running
+(`signoff sim signoff/column8.toml column8 --corner tt`, the datasheet's 'Record'). The 400 ppm is
+0.1 fF at the specification's least slope (400 kHz/fF at 100 MHz), a tenth of the recovered
+change's 1 fF. Most of the difference is the rings' own: they pull each other through the shared
+supply, bias and column, and a ring's frequency moved by 85 to 780 ppm between the quarters of a
+1 us record (period sequences from that run's ring outputs), which the analysis's window and a
+plain count weigh differently.
+
+The record's transient was measured before it joined CI, with nothing else running: 15.5
+CPU-minutes for a 1 us record (8 of 8 rows, 275 ppm, 3.20 mW) and 12.2 for the 0.85 us record, so
+the 0.85 us record is within the 15 CPU-minutes that CI allows it (finding R42) and runs in CI at
+tt with all eight rows. The margin and TIA rows run at every corner and cost little.
 
 ## Period jitter
 
@@ -203,9 +249,10 @@ moves later events a little and is not counted.
 
 These runs are kept outside CI. Each has its make target, named in the table (`make recorded`
 repeats ring-sweep, ring-drift, startup-slow, rbank-tc and counter-clock). Their figures are kept in `runs/`, each
-file headed by the command that made it. The crossings run (`make crossings`) was made while the
-channel, startup and tuning decks still ran at reltol 1e-4; `make accuracy` gives how far their
-figures move at 1e-3.
+file headed by the command that made it. The crossings run (`make crossings`) was made again with
+the revised TIA and the decks as CI runs them (channel, startup and tuning at reltol 1e-3);
+`make accuracy` and `make column-rows` were made with the first TIA and are not run again. Runs of
+the ring alone (sweep, drift, study, pull, reset, pair) do not hold the TIA.
 
 | Run | File | Result |
 |---|---|---|
@@ -217,14 +264,18 @@ figures move at 1e-3.
 | Highest ring frequency (code 127, 0 fF) for the self-test counter, pixel extracted (`make counter-clock`) | `runs/counter_clock.txt` | 194.1 MHz at ss_cold, 228.6 MHz at tt and 1.08 V, 249.9 MHz at ff, 1.08 V and 85 C, and 302.7 MHz at ff, 1.32 V and -20 C with res bcs, the fastest; the flow's ring clock is constrained 20% above it, at 365 MHz (finding R25) |
 | Self-test at the three corners, pixel extracted (`make selftest-corners`) | `runs/selftest.txt` | counts of 41, 33 and 47 against 40.92, 33.31 and 47.00 expected from the ring on `tap` (204.6, 166.6 and 235.0 MHz) at tt, ss_cold and ff_hot, at most 0.31 count apart; `done` high and `stopped` low at each |
 | Model fault at the three corners (`make model-fault`) | `runs/model_fault.txt` | the copy widened from 4 to 4.4 um lifts the model's error to 8.52, 8.93 and 8.09% at tt, ss_cold and ff_hot (the row's limit is 2%) |
-| Column margin and TIA with 0 to 8 column sources on, without and with a column bleed, six corners, schematic (`make column-rows`) | `runs/column_rows.txt` | see 'Column for eight rows' |
-| The channel, startup, tuning and mismatch decks at reltol 1e-3 and 1e-4, every corner and sample, pixel extracted, other blocks schematic (`make accuracy`) | `runs/accuracy.txt` | rows' figures within 1.7% (tone_min at ff_hot 18.91 against 19.24 mV, tuning_high 164.7 against 166.4 MHz, startup 1.042 against 1.042 us, f0_sigma 0.527 against 0.532%); col_margin_mv at ff_hot 67 against 89 mV; 26.6 against 63.3 CPU-minutes |
+| Column margin and TIA with 0 to 8 column sources on, without and with a column bleed, six corners, schematic, the first TIA (`make column-rows`) | `runs/column_rows.txt` | with all eight on, 42 mV of margin, 1501 Ohm and 60 MHz at worst; with an 80 uA bleed 73 mV, 2401 Ohm and 194 MHz (see 'Eight-row column') |
+| The channel, startup, tuning and mismatch decks at reltol 1e-3 and 1e-4, every corner and sample, pixel extracted, other blocks schematic, the first TIA (`make accuracy`) | `runs/accuracy.txt` | rows' figures within 1.7% (tone_min at ff_hot 18.91 against 19.24 mV, tuning_high 164.7 against 166.4 MHz, startup 1.042 against 1.042 us, f0_sigma 0.527 against 0.532%); col_margin_mv at ff_hot 67 against 89 mV; 26.6 against 63.3 CPU-minutes |
 | Crosstalk bench with up to 200 cycles past each first window, three corners, pixel extracted (`make crosstalk-beat`) | `runs/crosstalk_full_beat.txt` | the step up recorded for 300 cycles moved the victim's worst 100-cycle window by 669.4, 311.3 and 531.0 kHz at tt, ss_cold and ff_hot, against 669.4, 308.3 and 529.6 kHz with CI's 60 cycles; the step down and the reference, whose slowest beats needed 10 to 31 extra cycles, ran as in CI |
 | Crosstalk bench's alone and near cases, three corners, pixel extracted (`make crosstalk-cases`) | `runs/crosstalk_cases.txt` | with the neighbour stopped, the victim's worst 100-cycle window sat 71.2, 55.7 and 41.2 kHz from the reference's windows (neighbour running at 25 fF, 20 MHz away; means 47.1, 36.3 and 38.4 kHz apart) at tt, ss_cold and ff_hot, and the reference's own windows spread over 48.1, 35.4 and 53.8 kHz; with the neighbour at the code that lands it on the victim (0.31, 0.30 and 0.12 MHz apart) the worst window moved 845, 824 and 1109 kHz |
 | Drift bench on ten fixed-seed mismatch samples, tt, 1.20 V, pixel extracted (`make drift-mismatch`) | `runs/drift_mismatch.txt` | 0.52 to 2.08% against the 3% row; the trim took codes 33 to 38, and the drift rose with the code (0.52 to 0.82% at 34, 2.08% at 38) |
 | Bank resistance and TC for every mix code, tt, ss_cold, ff_hot | `runs/rbank_tc.txt` | R0 20.00 kOhm at tt for every code, TC steps at most 122 ppm/K |
 | Start-up from a 20 us ramp at ss_cold (finding R2), first ring | `runs/startup_slow.txt` | the ring settled within 1% of its final 72.3 MHz at 19.6 us of the 20 us ramp; not run again with the revised ring |
-| Block benches at the four crossings, pixel extracted (`make crossings`) | `runs/crossings.txt` | every row of these benches holds at all four crossings: tuning 3.76 to 7.66 MHz at code 1 and 154.9 to 221.4 MHz at code 127 (154.9 at ss, 1.08 V, 85 C is the least margin of the tuning row), tone_min 20.1 to 25.6 mV, column margin 66 to 353 mV (66 mV at ff with res wcs and 85 C, against R8's 50 mV), TIA 2431 Ohm, 377 MHz and 66.9 deg at worst, bias loop 68.7 deg at worst, startup within 1.05 us in the fundamental mode |
+| Block benches at the four crossings, pixel extracted, the revised TIA (`make crossings`) | `runs/crossings.txt` | every row of these benches holds at all four crossings: tuning 3.76 to 7.66 MHz at code 1 and 153.4 to 217.9 MHz at code 127 (153.4 at ss, 1.08 V, 85 C is the least margin of the tuning row), tone_min 19.6 to 25.1 mV, column margin 91 to 372 mV (91 mV at ff with res wcs and 85 C, against R8's 50 mV), TIA 2345 Ohm, 419 MHz and 63.1 deg at worst (the worse of no current and two sources), bias loop 68.7 deg and 0.34 mV of loop error at worst, startup within 1.05 us in the fundamental mode |
+| The eight-row column's TIA and margin, three corners and five crossings, schematic (`make column8-tia-crossings`) | `runs/column8_tia.txt` | see 'Eight-row column': margin 99 mV, 2307 Ohm, 329 MHz and 66.0 deg at worst over the eight corners, the worse of no source and all eight on, with the bleed |
+| One row's frequency at codes 16 to 127 and 0, 25 and 50 fF, three corners, pixel extracted (`make slot-ranges`) | `runs/slot_ranges.txt` | at 25 fF, code 16 runs at 44.7, 34.6 and 57.1 MHz and code 127 at 204.3, 166.2 and 234.6 MHz at tt, ss_cold and ff_hot; a range over 0 to 50 fF spans 1.25 to 1.40 |
+| The eight-row slot plan judged on those ranges (`make slot-plan`) | `runs/slot_plan.txt` | codes, ranges and harmonics at each corner, clearances at the baseline and the record's pattern, dead zones; the datasheet's 'Eight-row column' |
+| Finding R36's crossing: the two-row channel at ss, 1.08 V, 85 C with 37 and 12 fF (`make channel-r36`) | `runs/channel_r36.txt` | rings at 48.250 and 94.873 MHz, tones read at 48.244 and 94.869 MHz (23.4 and 30.9 mV) with row 0's second harmonic 1.62 MHz from row 1's tone |
 | Ring pairs at a 4 MHz landing on the shared saline, today's ring and three variants with a clamp and gentler resets, three corners, schematic, ideal row currents (`make ring-pair`) | `runs/ring_pair.txt` | see 'Crosstalk': today's ring locks, and the variants pull 159 to 434 kHz at least slopes of 334 to 469 kHz/fF |
 | Two abutted drawn pixels | `runs/plate_pair.txt` | Magic extracts no capacitor between the two plates across the grounded guard, so the two-pixel benches keep the kit's sidewall figure of 0.76 fF |
 
