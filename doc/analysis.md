@@ -84,3 +84,13 @@ like). Row 0's second harmonic overlaps row 1's range at every corner, so the an
 and fits it with the next row's tone, and stops only when one lies within 2/T of a tone. The two rows'
 fundamental ranges stay apart at every corner (19.1, 15.1 and 22.9 MHz between them), so their
 slots tell them apart.
+
+## Slot plan of the eight-row column
+
+The eight-row column's plan (`wicapring/slots.py`) is built from each row's measured range and this
+rule: at the bare 25 fF baseline every tone clears every other row's counted band and every lower
+row's harmonic by 2/T plus half a code step on each side, at every corner. `tools/slot_plan.py`
+judges a plan against `runs/slot_ranges.txt`, searches for codes (`--search`, which raises the
+least clearance by bisection over a depth-first search of code sets) and for a record's electrode
+pattern (`--pattern`), and tables the dead zones. The datasheet ('Eight-row column') gives the
+plan, and `tests/test_slot_plan.py` holds the tool to ideal rows and the committed plan to the rule.

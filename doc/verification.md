@@ -8,71 +8,78 @@ benches measure from 0.15 us (mismatch from 0.1 us).
 
 Other figures of the whole run of the [Results](../README.md#results):
 
-- Drift, nine points: 1.05, 0.77 and 0.56% at tt (1.08, 1.20 and 1.32 V), 1.45, 1.27 and 1.03% at
-  ss_cold, 0.85, 1.11 and 1.35% at ff_hot, with the mix at `MIX_NOM` = 5 and the trim at codes 34,
+- Drift, nine points: 1.04, 0.77 and 0.56% at tt (1.08, 1.20 and 1.32 V), 1.46, 1.26 and 1.03% at
+  ss_cold, 0.85, 1.13 and 1.36% at ff_hot, with the mix at `MIX_NOM` = 5 and the trim at codes 34,
   45 and 25.
 - Channel: the rings ran at 74.7 and 93.6 MHz at tt (59.5 and 74.7 at ss_cold, 91.8 and
-  114.3 at ff_hot), with tones of 24.9 and 21.4 mV at the output. The column's margin over the
-  column source's saturation voltage is 226, 352 and 67 mV, against the 50 mV of finding R8,
+  114.3 at ff_hot), with tones of 24.1 and 20.9 mV at the output. The column's margin over the
+  column source's saturation voltage is 248, 371 and 92 mV, against the 50 mV of finding R8,
   taken from a spare column source whose column ramps slowly over the record, its current in
-  50 ns means. The saturation point moves in 20 mV steps, and at ff_hot it reads one step
-  higher at the deck's reltol of 1e-3 than at 1e-4 (89 mV of margin there, `make accuracy`).
-- Power: 1.09 mW with one ring at 99.3 MHz. Startup: every run ended in the fundamental mode,
-  within 0.02% of its reference run.
-- Model: `model_error` 0.33, 0.23 and 0.70% (tt, ss_cold, ff_hot); at tt at the channel's codes the
-  model's error moved by 0.109% (code 25) and 0.075% (code 50) between 0, 25 and 50 fF.
-- Recovery at tt: row 0 stepped from 20 to 25 fF and was recovered as a change of 4.948 fF
-  (0.052 fF short); the held row 1 read a false change of -0.067 fF. The absolute C_sen read
-  20.13 and 30.57 fF in the baseline and 25.07 and 30.50 fF in the sample, at most 0.57 fF off.
+  50 ns means. The saturation point moves in 20 mV steps.
+- Power: 1.52 mW with one ring at 99.2 MHz, of which the revised TIA takes about 1.35 mW.
+  Startup: every run ended in the fundamental mode, within 0.02% of its reference run.
+- Model: `model_error` 0.34, 0.24 and 0.71% (tt, ss_cold, ff_hot); at tt at the channel's codes the
+  model's error moved by 0.124% (code 25) and 0.025% (code 50) between 0, 25 and 50 fF.
+- Recovery at tt: row 0 stepped from 20 to 25 fF and was recovered as a change of 4.930 fF
+  (0.070 fF short); the held row 1 read a false change of -0.082 fF. The absolute C_sen read
+  20.13 and 30.54 fF in the baseline and 25.06 and 30.46 fF in the sample, at most 0.54 fF off.
+- Eight-row column: all eight rows found at tt, the smallest tone 20.95 mV, tones within 212 ppm
+  of their rings, 3.20 mW; margin 242, 362 and 102 mV with all eight on (see 'Eight-row column').
 - Crosstalk: see 'Crosstalk'. Self-test, counter and flow: see [Self-test](design.md#self-test).
 
 ## CI time
 
 The whole `.ci/run`, on a clean clone with an empty HOME on this 8-core machine, printed a CI wall
-time of 1773 s (29.6 minutes) against the 45-minute budget, in the run of the [Results](../README.md#results). The set-up
-(apt, the Python environment, tables, the 145 tests, the GDS and the model) took under a minute,
-the channel's rows 1558 s and its planted faults 160 s after them; the pixel's configuration ran
-beside it (DRC 26 s, its slope rows 484 s). The run one commit before, with the same benches,
-printed 1910 s and the same figure for every row. The three whole runs before those, with every
-deck at reltol 1e-4 and the channel deck on two threads, took 2642 to 2908 s.
+time of 1629 s (27.2 minutes) against the 45-minute budget, in the run of the
+[Results](../README.md#results). The set-up (apt, the Python environment, tables, the 180 tests,
+the GDS and the model) took about a minute. The three configurations then ran side by side: the
+channel's rows ended at about 25 minutes and its planted faults at 27, the eight-row column's rows
+at 25.8 minutes (its record was the last transient to end), and the pixel's configuration at
+9 minutes (DRC 22 s, its slope rows 479 s). The run before the eight-row column joined CI, with
+the first TIA and analysis, printed 1773 s.
 
-CPU minutes of each bench in the 1773 s run, read by a sampler run beside CI (not part of the
+CPU minutes of each bench in the 1629 s run, read by a sampler run beside CI (not part of the
 project) that took the CPU time of every process under the clone once a second (a process's last
-second or less is not counted), with when each bench ran, in minutes from the start of CI:
+second or less is not counted, so benches of very short runs read low), with when each bench ran,
+in minutes from the start of CI:
 
 | Bench | Configuration | Runs | CPU minutes | Longest run | From, to |
 |---|---|---|---|---|---|
-| crosstalk | wicapring | 3 corners | 63.8 | 25.5 (ff_hot) | 10.1 to 26.5 |
-| slope | wicapring | 3 | 29.2 | 11.1 (ff_hot) | 0.9 to 6.4 |
-| drift | wicapring | 3 corners, 3 supplies each | 19.7 | 2.6 (tt, 1.32 V) | 0.9 to 10.6 |
-| model, fault copy_width | wicapring | 3 | 15.5 | 6.5 (tt) | 26.9 to 29.5 |
-| model | wicapring | 3 | 15.3 | 6.1 (tt, with the channel's codes) | 13.6 to 19.0 |
-| pixel_slope | pixel | 3 | 15.2 | 5.5 (ff_hot) | 0.9 to 9.0 |
-| channel | wicapring | 3 | 13.6 | 6.1 (tt) | 10.4 to 22.7 |
-| mismatch | wicapring | 30 samples | 8.0 | 0.4 | 8.2 to 10.5 |
-| recovery | wicapring | 1 (tt) | 6.9 | 6.9 | 20.4 to 24.2 |
-| selftest | wicapring | 1 (tt) | 5.0 | 5.0 | 20.6 to 26.9 |
-| jitter | wicapring | 3 | 3.9 | 1.4 (ff_hot) | 17.9 to 23.0 |
-| startup | wicapring | 3 | 3.7 | 1.4 (ff_hot) | 11.3 to 16.3 |
-| counter | wicapring | 1 | 1.9 | 1.9 | 16.4 to 17.7 |
-| counter, fault count_not_cleared | wicapring | 1 | 1.9 | 1.9 | 26.9 to 27.7 |
-| bias_loop, fault small_miller_cap | wicapring | 3 | 1.7 | 1.3 (ss_cold) | 26.9 to 29.1 |
-| tuning | wicapring | 3 | 1.7 | 0.6 (ff_hot) | 0.9 to 3.3 |
-| bias_loop | wicapring | 3 | 0.8 | 0.3 (ss_cold) | 10.7 to 11.3 |
-| power | wicapring | 1 | 0.5 | 0.5 | 10.4 to 10.9 |
-| tia | wicapring | 3 | under 0.1 | | 10.3 |
-| drc and the drc fault | pixel | | 0.5 | | 0.9 to 9.2 |
+| crosstalk | wicapring | 3 corners | 56.8 | 21.3 (ff_hot) | 10.1 to 24.7 |
+| slope | wicapring | 3 | 26.3 | 9.8 (ff_hot) | 1.0 to 6.0 |
+| drift | wicapring | 3 corners, 3 supplies each | 17.9 | 2.2 (tt, 1.32 V) | 1.0 to 10.3 |
+| pixel_slope | pixel | 3 | 14.7 | 5.4 (ff_hot) | 1.0 to 9.0 |
+| model | wicapring | 3 | 13.6 | 5.5 (tt, with the channel's codes) | 12.7 to 17.9 |
+| model, fault copy_width | wicapring | 3 | 13.5 | 5.6 (tt) | 24.9 to 27.1 |
+| column8 (the eight-row record) | column8 | 1 (tt) | 13.0 | 13.0 | 1.0 to 25.8 |
+| channel | wicapring | 3 | 8.8 | 3.3 (ff_hot) | 10.3 to 17.6 |
+| mismatch | wicapring | 30 samples | 7.4 | 0.3 | 7.9 to 10.3 |
+| recovery | wicapring | 1 (tt) | 5.9 | 5.9 | 17.9 to 21.9 |
+| selftest | wicapring | 1 (tt) | 4.2 | 4.2 | 20.0 to 24.9 |
+| jitter | wicapring | 3 | 3.7 | 1.3 (ff_hot) | 17.3 to 20.6 |
+| startup | wicapring | 3 | 3.5 | 1.3 (ff_hot) | 10.7 to 16.1 |
+| counter, fault count_not_cleared | wicapring | 1 | 1.8 | 1.8 | 24.9 to 25.7 |
+| counter | wicapring | 1 | 1.7 | 1.7 | 16.1 to 17.3 |
+| tuning | wicapring | 3 | 1.5 | 0.6 (ff_hot) | 1.0 to 3.5 |
+| bias_loop, fault small_miller_cap | wicapring | 3 | 0.4 | 0.2 (tt) | 24.9 to 25.6 |
+| power | wicapring | 1 | 0.4 | 0.4 | 10.2 to 10.7 |
+| bias_loop | wicapring | 3 | 0.4 | 0.1 | 10.3 to 10.9 |
+| column8_tia | column8 | 3 | 0.1 | | 1.0 to 1.2 |
+| tia | wicapring | 3 | under 0.1 | | 10.2 |
+| drc, the drc fault, signoff's own steps | pixel and all | | 1.8 | | 0 to 27.1 |
 
-The run used about 209 CPU-minutes in 30 minutes on 8 cores, so the cores were nearly 90% busy
-and the wall time follows the total. signoff takes the rows in the specification's order, so the
-crosstalk, channel and startup transients started at about 10 minutes, once the slope, drift and
-mismatch runs had freed cores. The critical path is the crosstalk bench at ff_hot: its step up
-(8.7 CPU-minutes, stretched to 14.5 minutes by the shared cores) ended the rows at 26.5 minutes,
-and the copy_width fault's model bench, which signoff runs after the rows, ended at 29.5 minutes.
+The run used about 198 CPU-minutes in 27 minutes on 8 cores, so the cores were about 90% busy and
+the wall time follows the total; on a 2-core machine the same run would take about 100 minutes,
+within CI's 120. signoff takes the rows in the specification's order, so the crosstalk, channel
+and startup transients started at about 10 minutes, once the slope, drift and mismatch runs had
+freed cores. The eight-row record started at once and, sharing the cores, took 24.8 minutes for
+its 13.0 CPU-minutes (12.2 on an idle machine); it is the longest single transient and, with the
+crosstalk bench at ff_hot (21.3 CPU-minutes), the critical path. The channel's three transients
+cost 8.8 CPU-minutes against 13.6 in the run before, with the revised TIA.
 
 Four plain decks run at reltol 1e-3 rather than the configuration's 1e-4: channel, startup, tuning
-and mismatch. `make accuracy` (`runs/accuracy.txt`) reruns each of their runs at both tolerances.
-Between them the channel's tones moved by at most 1.7%, its ring frequencies by 0.3%, the startup
+and mismatch, and so does the eight-row record. `make accuracy` (`runs/accuracy.txt`, made with
+the first TIA) reruns each of the four decks' runs at both tolerances. Between them the channel's tones moved by at most 1.7%, its ring frequencies by 0.3%, the startup
 settle time by 0.4%, the tuning row's top frequency by 1.0 to 1.2% (lower at 1e-3) and the sigma of
 the mismatch row by 1% (0.527 against 0.532%, far inside the sampling error of 30 samples), for
 0.4 to 0.5 of the CPU time (26.6 against 63.3 CPU-minutes over all the study's runs). The column margin's saturation point reads one 20 mV step
@@ -98,18 +105,19 @@ against that beat or on the phase at which the rings start. A beat slower than 6
 covered only in part: the record stops 60 cycles past the first window, the slowest beat that
 review runs found to move a 100-cycle mean (near p = 22). The same bench with up to 200 cycles
 past the first window (`make crosstalk-beat`, `runs/crosstalk_full_beat.txt`, the step up
-recorded for 300 cycles at every corner) read 669.4, 311.3 and 531.0 kHz, within 3 kHz of CI's
-figures below, so the slow beats that CI's records cut short hardly move a 100-cycle window. Their
+recorded for 300 cycles at every corner, run with the first TIA) read 669.4, 311.3 and 531.0 kHz,
+within 3 kHz of CI's figures of that TIA (669.4, 308.3 and 529.6 kHz), so the slow beats that CI's
+records cut short hardly move a 100-cycle window. Their
 periods are poorly defined: from the longer records the slowest beat of the step up came out at
-128 and 1290 cycles at ss_cold and ff_hot, against 179 and 147 from CI's. The spread of the reference's own windows is
-printed too (`window_spread_reference_khz`). In the whole run of the [Results](../README.md#results), extracted pixels, the worst window of the step up moved the victim by 669.4, 308.3 and
-529.6 kHz at tt, ss_cold and ff_hot, with the stepped neighbour 5.5, 5.7 and 7.6 MHz above it
-(means 488.5, 219.8 and 377.9 kHz apart). The slowest beats in the cases' records were 36, 179 and
-147 victim cycles, at orders 16, 16 and 12; from the coarse runs the bench could not rule out a
-beat slower than 60 cycles, so each step up ran the 60 extra cycles, which hold all of the tt
-beat and part of the ss_cold and ff_hot ones. The step down moved it by 51.0, 89.1 and
-71.5 kHz, and the reference's own windows spread over 48.1, 35.4 and 53.8 kHz. The row takes the
-worse of the two steps, so it stands at 669.4 kHz against 100, out of reach, in
+128 and 1290 cycles at ss_cold and ff_hot, against 179 and 147 from CI's of that TIA. The spread of the reference's own windows is
+printed too (`window_spread_reference_khz`). In the whole run of the [Results](../README.md#results), extracted pixels, the worst window of the step up moved the victim by 615.2, 326.6 and
+567.8 kHz at tt, ss_cold and ff_hot, with the stepped neighbour 5.5, 5.7 and 7.6 MHz above it
+(means 517.5, 230.1 and 428.2 kHz apart). The slowest beats in the cases' records were 41.5, 171.6
+and 131.5 victim cycles, at orders 16, 16 and 12; from the coarse runs the bench could not rule out
+a beat slower than 60 cycles, so each step up ran the 60 extra cycles, which hold all of the tt
+beat and part of the ss_cold and ff_hot ones. The step down moved it by 42.0, 75.0 and 97.5 kHz,
+and the reference's own windows spread over 40.0, 34.8 and 64.0 kHz. The row takes the worse of
+the two steps, so it stands at 615.2 kHz against 100, out of reach, in
 `signoff/pending`. Earlier benches that took one 100-cycle mean read 518.5, 925.7 and 364.0 kHz for
 nearly the same circuit; such a mean moves with where its window falls against the beat.
 
@@ -143,7 +151,8 @@ the project's own in `signoff/column8.limits.toml`, which are never eased once s
   gates static), the bleed, the TIA, the 1 pF column and the 250 fF load, with a spare source on
   its own swept column for the stack's saturation voltage. The margin is taken with all eight on,
   the column's lowest point, and each TIA figure is the worse of no source on and all eight on
-  (finding R41). The phase margin is the two-port return ratio of a copy of the whole column.
+  (finding R41). All eight on is the largest current that the column can carry, so it bounds the
+  column's mean current with the rings running from above. The phase margin is the two-port return ratio of a copy of the whole column.
 - `column8_rows_found`, `column8_tone`, `column8_tone_error` and `column8_power` at tt, from
   `benches/column8.py`: all eight rows with their bias networks and the extracted pixel at their
   slot codes, the electrodes at a fixed pattern, one record of the TIA output through the
