@@ -142,11 +142,12 @@ document) each have their own target (`make recorded` repeats the oldest ones).
 The documents in `doc/`:
 
 - [Datasheet](doc/datasheet.md): pins, operating conditions, every row with its function, corners
-  and netlist, typical curves, the trim and the self-test procedure.
+  and netlist, typical curves, the trim, the eight-row column's slot plan and dead zones, and the
+  self-test procedure.
 - [Design](doc/design.md): blocks and ports, resistor mix and trim, the pixel model and the
   recovery of C_sen, the self-test counter and the drawn pixel.
-- [Verification](doc/verification.md): the run's other figures, CI time, crosstalk, period jitter,
-  the column for eight rows and every recorded run.
+- [Verification](doc/verification.md): the run's other figures, CI time, crosstalk, the eight-row
+  column's benches and its TIA at the crossings, period jitter and every recorded run.
 - [Analysis](doc/analysis.md): how the TIA output becomes each row's C_sen, and the slot plan.
 - [Design review](doc/design_review.rst): each finding with the tests or runs that cover it.
 - [Design failures](doc/failures.md): what failed while designing, and what was done about it.

@@ -132,7 +132,7 @@ returns.
 **The drawn pixel's ring nodes carried 31 to 42 fF.** The first draw routed every net on a
 full-width Metal3 track at minimum spacing, so the ring nodes coupled to each other and to the
 buffer (x1 to x5 11.6 fF, x4 to b1 10.5 fF), and pixel_slope read 185 kHz/fF at tt against the
-ring's 4 fF loads. The pixel was redrawn by stage with short tracks (see the README for its
+ring's 4 fF loads. The pixel was redrawn by stage with short tracks (see the design document, 'The drawn pixel', for its
 extracted figures).
 
 **pixel_slope missed at ff_hot with MIM loads.** With a 2 fF MIM on each of x1, x3, x4 and x5,
