@@ -35,8 +35,10 @@ time of 1629 s (27.2 minutes) against the 45-minute budget, in the run of the
 the GDS and the model) took about a minute. The three configurations then ran side by side: the
 channel's rows ended at about 25 minutes and its planted faults at 27, the eight-row column's rows
 at 25.8 minutes (its record was the last transient to end), and the pixel's configuration at
-9 minutes (DRC 22 s, its slope rows 479 s). The run before the eight-row column joined CI, with
-the first TIA and analysis, printed 1773 s.
+9 minutes (DRC 22 s, its slope rows 479 s). A second whole run on a clean clone, one commit later
+with only the README's document list and a note's cross-reference changed, printed 1553 s (about
+187 CPU-minutes) and the same figure for every row. The run before the eight-row column joined
+CI, with the first TIA and analysis, printed 1773 s.
 
 CPU minutes of each bench in the 1629 s run, read by a sampler run beside CI (not part of the
 project) that took the CPU time of every process under the clone once a second (a process's last
