@@ -9,9 +9,10 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wicapring.analysis import AnalysisError, find_rows, read_record  # noqa: E402
-from wicapring.bench import (LEVELS, MIX_BITS, MIX_NOM, RATIO_BITS, SETTLE, Environment, SimulationError,  # noqa: E402
-                             pins, supply)
+from wicapring.bench import (LEVELS, MIX_BITS, RATIO_BITS, SETTLE, Environment, SimulationError,  # noqa: E402
+                             row_pins, supply)
 from wicapring.slots import COUNTED_ERROR, PATTERN_FF, RECORD_US, ROW_CODES  # noqa: E402
+from wicapring.windows import rising_edges  # noqa: E402
 
 IBIAS = 10e-6
 
@@ -20,8 +21,7 @@ def deck(codes, capacitances, stop):
     """The column with every row enabled at its code, one plate model a row."""
     lines = supply()
     for row, code in enumerate(codes):
-        lines += pins(f"mix{row}", MIX_NOM, MIX_BITS) + pins(f"ratio{row}", code, RATIO_BITS)
-        lines += pins(f"en{row}", 1, 1, high="enable_s") + pins(f"sel{row}", 0, 1)
+        lines += row_pins(row, code)
         mix = " ".join(f"mix{row}_{bit}" for bit in range(MIX_BITS))
         ratio = " ".join(f"ratio{row}_{bit}" for bit in range(RATIO_BITS))
         lines += [f"xrow{row} vref ibias en{row}_0 sel{row}_0 electrode{row} {mix}",
@@ -63,12 +63,10 @@ def ring_frequencies(path, count, half):
         raise SimulationError(f"{path}: expected {2 * count} columns, got {data.shape}")
     frequencies = []
     for row in range(count):
-        time, value = data[:, 2 * row], data[:, 2 * row + 1] - half
-        rising = numpy.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
-        if len(rising) < 3:
+        edges = rising_edges(data[:, 2 * row], data[:, 2 * row + 1], half)
+        if len(edges) < 3:
             raise SimulationError(f"ring {row} does not run in the record")
-        crossings = time[rising] - value[rising] * (time[rising + 1] - time[rising]) / (value[rising + 1] - value[rising])
-        frequencies.append((len(crossings) - 1) / (crossings[-1] - crossings[0]))
+        frequencies.append((len(edges) - 1) / (edges[-1] - edges[0]))
     return frequencies
 
 

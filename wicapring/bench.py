@@ -179,10 +179,15 @@ def electrodes(plates, capacitances, shared=True):
     return lines
 
 
+def row_pins(index, ratio, mix=MIX_NOM, enable=1, select=0):
+    """A row's static pins: mix{index}_*, ratio{index}_*, en{index}_0 (on the enable edge) and sel{index}_0."""
+    lines = pins(f"mix{index}", mix, MIX_BITS) + pins(f"ratio{index}", ratio, RATIO_BITS)
+    return lines + pins(f"en{index}", enable, 1, high="enable_s") + pins(f"sel{index}", select, 1)
+
+
 def row(index, ratio, mix=MIX_NOM, enable=1, select=0):
     """One row: its bias network and its pixel on the column, with static pins."""
-    lines = pins(f"mix{index}", mix, MIX_BITS) + pins(f"ratio{index}", ratio, RATIO_BITS)
-    lines += pins(f"en{index}", enable, 1, high="enable_s") + pins(f"sel{index}", select, 1)
+    lines = row_pins(index, ratio, mix, enable, select)
     mix_pins = " ".join(f"mix{index}_{bit}" for bit in range(MIX_BITS))
     ratio_pins = " ".join(f"ratio{index}_{bit}" for bit in range(RATIO_BITS))
     lines.append(f"xbias{index} vref ibias {mix_pins} {ratio_pins} vp{index} vn{index} vdd 0 bias")
