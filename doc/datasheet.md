@@ -166,9 +166,9 @@ The ratio code is trimmed per die and per row at 27 C and 1.20 V, by proportion:
 
 1. Set the code to a first guess (45 gives about 100 MHz at 25 fF at tt).
 2. Read the row's frequency f (self-test count, or the row alone in a record).
-3. Set the code to round(code x f_target / f), because the frequency is close to proportional to
-   the row current and the row current is code/48 x vref/R0.
-4. Read again to confirm. One LSB is 2.2 to 4.2% near 80 MHz.
+3. Set the code to round(code x f_target / f). The frequency rises more slowly than the row
+   current (code/48 x vref/R0), so one step falls short.
+4. Repeat steps 2 and 3 until the code no longer changes. One LSB is 2.2 to 4.2% near 80 MHz.
 
 Where a row must sit within 0.3% of a frequency, vref can then be scaled within 0.18 to 0.22 V,
 but vref is shared by every row. In the whole run of the table above, an 80 MHz pixel trimmed to

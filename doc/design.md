@@ -65,7 +65,7 @@ trim (`wicapring/bench.py` and the mix pins of every deck). In the whole run of 
 1.08 V).
 
 The ratio code is trimmed per die at 27 C and 1.20 V by proportion: one transient at a first
-guess, the code scaled by the frequency ratio, and a confirming run. In that run an 80 MHz pixel trimmed to code 34 at tt, 45 at ss_cold and 25 at ff_hot,
+guess, then the code scaled by the frequency ratio and read again until it no longer changes. In that run an 80 MHz pixel trimmed to code 34 at tt, 45 at ss_cold and 25 at ff_hot,
 where one LSB is 2.2 to 4.0%. Where a row sets
 the bias for a frequency (slope), vref is then scaled within 0.18 to 0.22 V until the frequency is
 within 0.3%. Trim steps run at reltol = 1e-3 because they only choose a code, and every judged
