@@ -37,10 +37,13 @@ channel's rows ended at about 25 minutes and its planted faults at 27, the eight
 at 25.8 minutes (its record was the last transient to end), and the pixel's configuration at
 9 minutes (DRC 22 s, its slope rows 479 s). A second whole run on a clean clone, one commit later
 with only the README's document list and a note's cross-reference changed, printed 1553 s (about
-187 CPU-minutes) and the same figure for every row. The last whole run, after the eight-row
+187 CPU-minutes) and the same figure for every row. A third, after the eight-row
 record bench took its pins and ring edges from the shared helpers (the same deck, the same ring
-frequencies on the earlier record), printed 1589 s and again the same figure for every row. The run before the eight-row column joined
-CI, with the first TIA and analysis, printed 1773 s.
+frequencies on the earlier record), printed 1589 s and again the same figure for every row. The
+last whole run, on a later commit that changed only documents (the README's run times and the
+trim procedure of the datasheet and the design document), printed 1616 s, and every figure in
+the tables of rows that `tools/datasheet.py` writes from it equals the committed one. The run
+before the eight-row column joined CI, with the first TIA and analysis, printed 1773 s.
 
 CPU minutes of each bench in the 1629 s run, read by a sampler run beside CI (not part of the
 project) that took the CPU time of every process under the clone once a second (a process's last
